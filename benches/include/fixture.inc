@@ -1,0 +1,96 @@
+* column read fixture
+
+* supplies and bench references through 50 Ohm
+vdd vdd 0 {vdd}
+vvd vd_src 0 0.75
+rvd vd_src vd 50
+vvb vb_src 0 0.15
+rvb vb_src vb 50
+vvref vref_src 0 0.45
+rvref vref_src vref 50
+vvclamp vclamp_src 0 0.33
+rvclamp vclamp_src vclamp 50
+
+* bolometer with substrate temperature and self-heating
+.subckt bolometer a b dg heat=1
+bcurrent a b i = v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + v(th))) / 20e3
+bpower 0 th i = {heat} * v(a,b) * v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + v(th))) / 20e3
+cthermal th 0 1e-9
+rthermal th 0 1e7
+.ends bolometer
+
+* selected pixel and its row gate
+vdgpix dgpix 0 {dgpix}
+xpixel vd pix dgpix bolometer heat=1
+xrow col pix sel_gate selb_gate vdd 0 rowsel
+
+* blind bolometer, thermally tied to the substrate
+vdgblind dgblind 0 {dgblind}
+xblindbolo blind vb dgblind bolometer heat=0
+
+* unselected rows of the array, one instance for the 31 since they only load col
+xoff col off vss_gate vdd_gate vdd 0 rowsel m=31
+vgate_off vss_gate 0 0
+vgate_offb vdd_gate vdd 0
+roff vd off 645
+ccol col 0 0.6p
+
+* column under test with its loads
+xcolumn vdd 0 col blind vref vclamp out code6 code5 code4 code3 code2 code1 code0
++ pd_seq rst_seq clamp_seq sel_seq sel_gate selb_gate column
+cvo xcolumn.vo 0 2p
+cout out 0 5p
+
+* trim code pins through kit buffers
+vcode6 code6_in 0 {code6}
+vcode5 code5_in 0 {code5}
+vcode4 code4_in 0 {code4}
+vcode3 code3_in 0 {code3}
+vcode2 code2_in 0 {code2}
+vcode1 code1_in 0 {code1}
+vcode0 code0_in 0 {code0}
+xcodebuf6 code6 code6_in vdd 0 sg13g2_buf_1
+xcodebuf5 code5 code5_in vdd 0 sg13g2_buf_1
+xcodebuf4 code4 code4_in vdd 0 sg13g2_buf_1
+xcodebuf3 code3 code3_in vdd 0 sg13g2_buf_1
+xcodebuf2 code2 code2_in vdd 0 sg13g2_buf_1
+xcodebuf1 code1 code1_in vdd 0 sg13g2_buf_1
+xcodebuf0 code0 code0_in vdd 0 sg13g2_buf_1
+
+* sequencer inputs: reset, one read request, lengths on pins
+vrstn rstn 0 pwl(0 0 120n 0 121n {vdd})
+vread read 0 pwl(0 0 420n 0 421n {vdd} 520n {vdd} 521n 0)
+vti6 ti6 0 {tint6}
+vti5 ti5 0 {tint5}
+vti4 ti4 0 {tint4}
+vti3 ti3 0 {tint3}
+vti2 ti2 0 {tint2}
+vti1 ti1 0 {tint1}
+vti0 ti0 0 {tint0}
+vtw7 tw7 0 {twake7}
+vtw6 tw6 0 {twake6}
+vtw5 tw5 0 {twake5}
+vtw4 tw4 0 {twake4}
+vtw3 tw3 0 {twake3}
+vtw2 tw2 0 {twake2}
+vtw1 tw1 0 {twake1}
+vtw0 tw0 0 {twake0}
+
+* sequencer through bridges; one threshold so that a slow edge is never unknown
+* The deck that includes this file gives the sequencer's d_cosim model.
+aadc [rstn read ti6 ti5 ti4 ti3 ti2 ti1 ti0 tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0]
++ [drstn dread dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtw7 dtw6 dtw5 dtw4 dtw3 dtw2 dtw1 dtw0] to_digital
+.model to_digital adc_bridge in_low=0.6 in_high=0.6
+asequencer [dclk drstn dread dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtw7 dtw6 dtw5 dtw4 dtw3 dtw2 dtw1 dtw0]
++ [dpd drst dclamp dsel dvalid dbusy] sequencer
+adac_high [dpd drst] [pd_seq rst_seq] to_analog_high
+.model to_analog_high dac_bridge out_low=0 out_high=1.2 out_undef=1.2 t_rise=1n t_fall=1n
+adac_low [dclamp dsel dvalid dbusy] [clamp_seq sel_seq valid busy] to_analog_low
+.model to_analog_low dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=1n t_fall=1n
+
+* 10 MHz clock, rising at 50 ns and every 100 ns after
+* It stays digital, because it reaches only the sequencer and analog edges
+* would cost the solver a dozen steps each.
+vclock_control clock_control 0 0
+aclock clock_control dclk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180

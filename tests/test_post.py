@@ -1,0 +1,144 @@
+"""Bench figures from read records."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from vencol import post
+from vencol.measure import MeasureError
+from vencol.reads import parse_log
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_log(tmp_path, lines):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def record(index, code, dg, out, dgb=0.0, twake=20, tint=40):
+    return (f"read: index {index} code {code} dg {dg} dgb {dgb} twake {twake}"
+            f" tint {tint} out {out}")
+
+
+def search_lines():
+    return [record(0, 0, 0, 0.0452), record(1, -16, 0, -0.3165), record(2, -2, 0, 0.0),
+            record(3, -1, 0, 0.0226), "trim: code -2 out 0.0"]
+
+
+def test_column_ideal_pair_gives_zero_error():
+    figures = post.column_figures(CASES / "column_ideal.log", 27.0)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["zero_mv"] == pytest.approx(1.0)
+
+
+def test_column_low_gain_and_swapped_rows(tmp_path):
+    delta = 0.1 / (1.6e6 * 0.3 / 20e3)
+    low = search_lines() + [record(4, -2, 0, 0.0), record(5, -2, delta, 0.09),
+                            record(6, -2, -delta, -0.09)]
+    assert post.column_figures(write_log(tmp_path, low), 27.0)["gain_error_pct"] == pytest.approx(-10.0, abs=0.1)
+    swapped = search_lines() + [record(4, -2, 0, 0.0), record(5, -2, delta, -0.1),
+                                record(6, -2, -delta, 0.1)]
+    assert post.column_figures(write_log(tmp_path, swapped), 27.0)["gain_error_pct"] == pytest.approx(-200.0, abs=0.1)
+
+
+def test_column_input_follows_corner_temperature(tmp_path):
+    # at 85 C the bolometer is 6.27 kOhm, so the same dg carries 3.19 times the current
+    delta = 0.1 / (1.6e6 * 0.3 / 20e3)
+    lines = search_lines() + [record(4, -2, 0, 0.0), record(5, -2, delta, 0.1),
+                              record(6, -2, -delta, -0.1)]
+    figures = post.column_figures(write_log(tmp_path, lines), 85.0)
+    assert figures["gain_error_pct"] == pytest.approx(100 * (1 / 3.19 - 1), abs=0.5)
+
+
+def test_column_fails_on_garbled_or_missing_reads(tmp_path):
+    with pytest.raises(MeasureError):
+        post.column_figures(CASES / "column_garbled.log", 27.0)
+    with pytest.raises(MeasureError):
+        post.column_figures(CASES / "column_gap.log", 27.0)
+    with pytest.raises(MeasureError):
+        post.column_figures(tmp_path / "absent.log", 27.0)
+    with pytest.raises(MeasureError):
+        post.column_figures(write_log(tmp_path, search_lines()), 27.0)
+
+
+def test_ramp_inl_from_records(tmp_path):
+    lines = search_lines()
+    for step in range(21):
+        x = step - 10
+        dg = x * 1e-4
+        current = 0.3 * dg / 20e3
+        lines.append(record(4 + step, -2, dg, 1.4e6 * current + 2e-6 * x * x))
+    figures = post.ramp_figures(write_log(tmp_path, lines), 27.0)
+    # the bow's residual: 2e-6 x (100 - 36.67) over 0.15 V
+    assert figures["inl_pct"] == pytest.approx(100 * 2e-6 * (100 - 36.667) / 0.15, rel=0.02)
+
+
+def test_substrate_known_rejection(tmp_path):
+    lines = search_lines() + [record(4, -2, 0, 0.0), record(5, -2, 0.002, 0.00048, dgb=0.002),
+                              record(6, -2, 0.002, 0.048)]
+    assert post.substrate_figures(write_log(tmp_path, lines), 27.0)["rejection_db"] == pytest.approx(40.0)
+    reordered = search_lines() + [record(4, -2, 0, 0.0), record(5, -2, 0.002, 0.048),
+                                  record(6, -2, 0.002, 0.00048, dgb=0.002)]
+    with pytest.raises(MeasureError):
+        post.substrate_figures(write_log(tmp_path, reordered), 27.0)
+
+
+def test_trim_figures(tmp_path):
+    lines = search_lines() + [record(4, -2, 0, 0.0004)]
+    figures = post.trim_figures(write_log(tmp_path, lines), 27.0)
+    assert figures["offset_mv"] == pytest.approx(0.0)
+    assert figures["repeat_mv"] == pytest.approx(0.4)
+    # 45.2 mV at code 0 over 1.6 mV per nA and 1e-4 S is 0.28 mV at col
+    assert figures["vos_input_mv"] == pytest.approx(0.2825, rel=0.01)
+
+
+def wake_lines(settle_index):
+    lines = search_lines()
+    index = 5
+    for code in (-63, 0, 63):
+        lines.append(record(index, code, 0, 0.09, twake=200))
+        index += 1
+        for step, twake in enumerate(range(5, 31, 2)):
+            error = 0.004 if step < settle_index else 0.0002
+            lines.append(record(index, code, 0, 0.05 + error, twake=twake))
+            index += 1
+        lines.append(record(index, code, 0, 0.05, twake=200))
+        index += 1
+    return lines
+
+
+def renumber(lines):
+    result, index = [], 0
+    for line in lines:
+        if line.startswith("read:"):
+            words = line.split()
+            words[2] = str(index)
+            line = " ".join(words)
+            index += 1
+        result.append(line)
+    return result
+
+
+def test_wake_settles_where_the_sweep_enters_the_band(tmp_path):
+    figures = post.wake_figures(write_log(tmp_path, renumber(wake_lines(4))), 27.0)
+    # wakes 5, 7, 9, 11 are out; 13 cycles is 1.3 us
+    assert figures["settle_us"] == pytest.approx(1.3)
+
+
+def test_wake_fails_when_never_settled_or_out_of_range(tmp_path):
+    with pytest.raises(MeasureError):
+        post.wake_figures(write_log(tmp_path, renumber(wake_lines(20))), 27.0)
+    lines = renumber(wake_lines(0))
+    lines[7] = lines[7].replace("out 0.0502", "out 0.2")
+    with pytest.raises(MeasureError):
+        post.wake_figures(write_log(tmp_path, lines), 27.0)
+
+
+def test_parse_rejects_a_garbled_trim_line():
+    with pytest.raises(MeasureError):
+        parse_log("trim: code x out 1\n")
+    records, trim = parse_log("trim: code 3 out 0.001\n")
+    assert records == [] and trim["code"] == 3

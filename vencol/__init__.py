@@ -1,0 +1,1 @@
+"""vencol measurement and model support."""

@@ -1,0 +1,147 @@
+"""Figures computed from column reads and noise spectra."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+
+class MeasureError(ValueError):
+    """A figure that cannot be computed from the data given."""
+
+
+def _finite(values, what):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise MeasureError(f"{what}: no data")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what}: not a number in the data")
+    return array
+
+
+def bolometer_ohm(temp_c, r_ref=20e3, temp_ref_c=27.0, tcr=-0.02):
+    """Bench bolometer resistance at a substrate temperature."""
+    return r_ref * math.exp(tcr * (temp_c - temp_ref_c))
+
+
+def ideal_gain_v_per_a(tint, cc, ch, cint):
+    """CDS transfer from the drawn values, out volts per ampere of difference current."""
+    return tint * cc / ((cc + ch) * cint)
+
+
+def gain_error_pct(out_plus, out_minus, current_plus, current_minus, ideal_v_per_a):
+    """Measured transfer of a read pair against the ideal one, in per cent."""
+    _finite([out_plus, out_minus, current_plus, current_minus, ideal_v_per_a], "gain error")
+    span = current_plus - current_minus
+    if span == 0 or ideal_v_per_a == 0:
+        raise MeasureError("gain error: the two reads have the same input")
+    measured = (out_plus - out_minus) / span
+    return 100.0 * (measured / ideal_v_per_a - 1.0)
+
+
+def inl_pct(inputs, outputs, zero_output, full_scale=0.15, min_points=15):
+    """Largest deviation from the least-squares line, per cent of full scale.
+
+    Only reads within full scale of the zero read count.
+    """
+    x = _finite(inputs, "inl inputs")
+    y = _finite(outputs, "inl outputs")
+    if x.shape != y.shape:
+        raise MeasureError("inl: inputs and outputs differ in length")
+    _finite([zero_output], "inl zero read")
+    keep = np.abs(y - zero_output) <= full_scale
+    if np.count_nonzero(keep) < min_points:
+        raise MeasureError(
+            f"inl: {np.count_nonzero(keep)} reads within full scale, {min_points} needed")
+    xs, ys = x[keep], y[keep]
+    slope, offset = np.polyfit(xs, ys, 1)
+    if slope == 0:
+        raise MeasureError("inl: the output does not move")
+    deviation = ys - (slope * xs + offset)
+    return 100.0 * float(np.max(np.abs(deviation))) / full_scale
+
+
+def rejection_db(pixel_change, common_change):
+    """Pixel-alone output change over the common-change output change, in dB."""
+    _finite([pixel_change, common_change], "rejection")
+    if pixel_change == 0:
+        raise MeasureError("rejection: the pixel change moved nothing")
+    if common_change == 0:
+        return math.inf
+    return 20.0 * math.log10(abs(pixel_change) / abs(common_change))
+
+
+def settle_time(wakes, reads, reference, tolerance=1e-3):
+    """Smallest wake after which every longer wake reads within tolerance of the reference.
+
+    wakes and reads are parallel lists; a read of None is missing and fails.
+    """
+    if len(wakes) != len(reads) or not wakes:
+        raise MeasureError("settle: wakes and reads differ in length or are empty")
+    if any(read is None for read in reads):
+        raise MeasureError("settle: a read is missing")
+    _finite([reference], "settle reference")
+    order = np.argsort(_finite(wakes, "settle wakes"))
+    wake = np.asarray(wakes, dtype=float)[order]
+    read = _finite(reads, "settle reads")[order]
+    inside = np.abs(read - reference) <= tolerance
+    if not inside[-1]:
+        raise MeasureError("settle: the longest wake is still outside the tolerance")
+    index = len(inside) - 1
+    while index > 0 and inside[index - 1]:
+        index -= 1
+    return float(wake[index])
+
+
+def folded_integrator_rms(freq, density, weight, tint):
+    """rms of a noise density after integration over tint, times a weight.
+
+    density is one-sided (units per root hertz); the integrator's window
+    transfer is tint * sinc(f tint).
+    """
+    f = _finite(freq, "noise frequencies")
+    s = _finite(density, "noise density")
+    if f.shape != s.shape or f.size < 2:
+        raise MeasureError("noise: frequency and density differ in length")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("noise: frequencies are not increasing")
+    # Average the window's lobes where the grid cannot follow them.
+    phase = f * tint
+    window_squared = np.where(
+        phase < 4.0,
+        (tint * np.sinc(phase)) ** 2,
+        tint ** 2 / (2.0 * (np.pi * np.maximum(phase, 1e-30)) ** 2))
+    integrand = (s * weight) ** 2 * window_squared
+    return math.sqrt(float(np.trapezoid(integrand, f)))
+
+
+def otavoltage_to_out_rms(freq, density, conductance, cint, transfer, tint):
+    """OTA input noise at col folded to the CDS output."""
+    return folded_integrator_rms(freq, density, transfer * conductance / cint, tint)
+
+
+def current_to_out_rms(freq, density, cint, transfer, tint):
+    """Current noise into col folded to the CDS output."""
+    return folded_integrator_rms(freq, density, transfer / cint, tint)
+
+
+def ktc_rms(capacitance, temp_c):
+    """Sampled thermal noise on a capacitor, volts rms."""
+    return math.sqrt(BOLTZMANN * (temp_c + CELSIUS) / capacitance)
+
+
+def band_rms(freq, density):
+    """Total rms of a one-sided density over its band."""
+    f = _finite(freq, "noise frequencies")
+    s = _finite(density, "noise density")
+    if f.shape != s.shape or f.size < 2:
+        raise MeasureError("noise: frequency and density differ in length")
+    return math.sqrt(float(np.trapezoid(s ** 2, f)))
+
+
+def quadrature(*terms):
+    """Root sum of squares."""
+    values = _finite(terms, "noise terms")
+    return float(np.sqrt(np.sum(values ** 2)))
