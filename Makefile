@@ -27,6 +27,7 @@ sim: rtl
 # the whole column reading three pixels at typical
 read: rtl
 	signoff sim $(CONFIG) column --corner tt
+	grep -E '^(read|trim):' build/signoff/vencol.sim.column/spec/column/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@
 
 .control
 save vdd#branch vdd pd_seq valid
-tran 10e-9 10e-6 0 1e-9
+tran 10e-9 10e-6 0 1e-9 uic
 meas tran wake_start when v(pd_seq)=0.6 fall=1
 meas tran sleep_start when v(pd_seq)=0.6 rise=1 td=$&wake_start
 meas tran supply_active avg i(vdd) from=$&wake_start to=$&sleep_start

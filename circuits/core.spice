@@ -20,6 +20,10 @@ xrstn vo rst reset vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrstp vo rstb reset vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xrstr reset col vss rppd w=1u l=228u
 
+* park col at vref while asleep
+* defines col and vo in power-down, and the column wakes from the virtual ground
+xpark col pd vref vss sg13_lv_nmos w=1u l=0.13u
+
 * cds clamp
 xcc cds vo cap_cmim w=25.8u l=25.8u
 ccbp vo vss 10f

@@ -93,19 +93,9 @@ module vencol_seq (
     endcase
   end
 
-  // phase register and registered outputs
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase <= Sleep;
-      count <= 8'd0;
-      tint_held <= 7'd0;
-      pd <= 1'b1;
-      rst <= 1'b1;
-      clamp <= 1'b0;
-      sel <= 1'b0;
-      valid <= 1'b0;
-      busy <= 1'b0;
-    end else if (!sync_n) begin
+  // phase register and registered outputs, reset through the synchroniser
+  always_ff @(posedge clk or negedge sync_n) begin
+    if (!sync_n) begin
       phase <= Sleep;
       count <= 8'd0;
       tint_held <= 7'd0;

@@ -1,6 +1,5 @@
 """Bench figures from read records."""
 
-import math
 from pathlib import Path
 
 import pytest
@@ -86,11 +85,17 @@ def test_substrate_known_rejection(tmp_path):
         post.substrate_figures(write_log(tmp_path, reordered), 27.0)
 
 
+def test_column_repeat_read(tmp_path):
+    delta = 0.1 / (1.6e6 * 0.3 / 20e3)
+    lines = search_lines() + [record(4, -2, 0, 0.0004), record(5, -2, delta, 0.1),
+                              record(6, -2, -delta, -0.1)]
+    assert post.column_figures(write_log(tmp_path, lines), 27.0)["repeat_mv"] == pytest.approx(0.4)
+
+
 def test_trim_figures(tmp_path):
-    lines = search_lines() + [record(4, -2, 0, 0.0004)]
-    figures = post.trim_figures(write_log(tmp_path, lines), 27.0)
+    figures = post.trim_figures(write_log(tmp_path, search_lines()), 27.0)
     assert figures["offset_mv"] == pytest.approx(0.0)
-    assert figures["repeat_mv"] == pytest.approx(0.4)
+    assert figures["code"] == -2
     # 45.2 mV at code 0 over 1.6 mV per nA and 1e-4 S is 0.28 mV at col
     assert figures["vos_input_mv"] == pytest.approx(0.2825, rel=0.01)
 
@@ -99,7 +104,7 @@ def wake_lines(settle_index):
     lines = search_lines()
     index = 5
     for code in (-63, 0, 63):
-        lines.append(record(index, code, 0, 0.09, twake=200))
+        lines.append(record(index, code, 0, 0.3, twake=40))
         index += 1
         for step, twake in enumerate(range(5, 31, 2)):
             error = 0.004 if step < settle_index else 0.0002

@@ -7,11 +7,12 @@ seed: the mismatch sample stays the same across the reads of a bench.
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
-from vencol import post
+from vencol import measure, post
 from vencol.measure import MeasureError
 from vencol.reads import format_record, parse_record
 
@@ -29,22 +30,31 @@ def bits(value, count):
 class Column:
     """Runs reads of the whole column at the corner signoff gives."""
 
-    def __init__(self, folder=None, reltol="1e-4", echo=True):
-        self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.temp = float(os.environ["SIGNOFF_TEMP"])
+    def __init__(self, folder, header, netlist, temp, reltol="1e-4", echo=True):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.temp = float(temp)
         self.reltol = reltol
         self.echo = echo
         self.count = 0
         self.records = []
+
+    @classmethod
+    def from_environment(cls, reltol):
+        """The column at the corner and in the run folder that signoff gives."""
+        column = cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                     os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_TEMP"], reltol)
         sequencer = ROOT / "build" / "vencol_seq"
         if not sequencer.exists():
             raise MeasureError(f"{sequencer} is missing: run make rtl")
-        link = self.folder / "seq"
+        link = column.folder / "seq"
         if not link.exists():
             link.symlink_to(sequencer)
+        return column
 
+    # The run starts from zero with uic and powers up before the read request,
+    # because no DC operating point converges at ss_cold with the column asleep.
     def deck(self, index, code, dg, dgb, twake, tint, max_step):
         magnitude = min(abs(int(code)), CODE_LIMIT)
         code_bits = bits(magnitude, 6) + [1 if code < 0 else 0]
@@ -67,7 +77,7 @@ class Column:
 
 .control
 save out vclamp valid
-tran 10e-9 {stop:.4e} 0 {max_step:.1e}
+tran 10e-9 {stop:.4e} 0 {max_step:.1e} uic
 meas tran valid_on when v(valid)=0.6 rise=1
 meas tran valid_off when v(valid)=0.6 fall=1
 let window = valid_on + 300e-9
@@ -102,7 +112,10 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
                 print(f"read {index}: stepped back past an event at a {max_step * 1e9:.0f} ns step",
                       flush=True)
         lines = [line for line in text.splitlines() if line.startswith("read:")]
-        if result.returncode != 0 or len(lines) != 1 or "failed" in text:
+        broken = [line for line in text.splitlines()
+                  if re.match(r"\s*meas\S* .* failed", line) or "aborted" in line
+                  or line.startswith("Error")]
+        if result.returncode != 0 or len(lines) != 1 or broken:
             raise MeasureError(f"read {index} failed; see {log}")
         head, _, value = lines[0].rpartition(" microvolt ")
         try:
@@ -147,7 +160,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 
 def per_volt(temp_c):
     """Pixel conductance step that moves the ideal output by one volt."""
-    ideal = post.measure.ideal_gain_v_per_a(post.TINT, post.CC, post.CH, post.CINT)
+    ideal = measure.ideal_gain_v_per_a(post.TINT, post.CC, post.CH, post.CINT)
     return 1.0 / (ideal * post.PIXEL_BIAS * post.pixel_conductance(temp_c))
 
 
@@ -177,24 +190,33 @@ def run_substrate(column):
 
 
 def run_trim(column):
-    code = column.trim()
-    column.read(code=code)
+    column.trim()
     return post.trim_figures(column.log(), column.temp)
 
 
-def run_wake(column, wakes=tuple(range(5, 30, 2)), reference=200, target=0.05):
+def run_wake(column, wakes=tuple(range(5, 30, 2)), reference=200, target=0.05,
+             calibration=40, tolerance=0.02):
     column.trim()
     volt = per_volt(column.temp)
     for code in (-63, 0, 63):
-        # offset the pixel against the settled DAC, then trim it onto the target
-        dg = target * volt - (code - column.trim_code) * column.slope * volt
-        settled = column.read(code=code, dg=dg, twake=reference)
-        dg += (target - settled) * volt
+        # offset the pixel against the settled DAC, then walk it onto the target
+        guesses = [target * volt - (code - column.trim_code) * column.slope * volt]
+        results = [column.read(code=code, dg=guesses[0], twake=calibration)]
+        guesses.append(guesses[0] + (target - results[0]) * volt)
+        results.append(column.read(code=code, dg=guesses[1], twake=calibration))
+        if abs(results[1] - target) > tolerance and results[1] != results[0]:
+            slope = (results[1] - results[0]) / (guesses[1] - guesses[0])
+            guesses.append(guesses[1] + (target - results[1]) / slope)
+            results.append(column.read(code=code, dg=guesses[2], twake=calibration))
+        dg = guesses[-1]
         for twake in wakes:
             column.read(code=code, dg=dg, twake=twake)
         column.read(code=code, dg=dg, twake=reference)
     return post.wake_figures(column.log(), column.temp)
 
+
+# benches whose figures are below a millivolt run at the tighter tolerance
+RELTOL = {"ramp": "1e-5", "substrate": "1e-5"}
 
 RUNS = {
     "column": run_column,
@@ -205,20 +227,17 @@ RUNS = {
 }
 
 
-
-
 def main(argv):
     if len(argv) != 2 or argv[1] not in RUNS:
         print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}}", file=sys.stderr)
         return 2
     try:
-        column = Column()
+        column = Column.from_environment(RELTOL.get(argv[1], "1e-4"))
         figures = RUNS[argv[1]](column)
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {1e9 if math.isinf(value) else value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

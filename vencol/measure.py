@@ -145,3 +145,9 @@ def quadrature(*terms):
     """Root sum of squares."""
     values = _finite(terms, "noise terms")
     return float(np.sqrt(np.sum(values ** 2)))
+
+
+def print_figures(figures):
+    """Prints each figure as 'name = number', the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {1e9 if math.isinf(value) else value:.6g}", flush=True)

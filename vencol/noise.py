@@ -102,8 +102,7 @@ def main():
     except (MeasureError, KeyError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -1,8 +1,6 @@
 """Figures of the column benches, computed after each ngspice run."""
 
-import math
 import os
-import sys
 
 from vencol import measure
 from vencol.measure import MeasureError
@@ -50,7 +48,12 @@ def column_figures(log, temp_c):
     current_plus = PIXEL_BIAS * conductance * plus[0]["dg"]
     current_minus = PIXEL_BIAS * conductance * minus[0]["dg"]
     ideal = measure.ideal_gain_v_per_a(TINT, CC, CH, CINT)
+    # the zero row repeats the kept code of the search in a new run
+    searched = [r for r in read_log(log)[0][:SEARCH_READS] if r["code"] == trim["code"]]
+    if not searched:
+        raise MeasureError("column: the kept code was not read in the search")
     return {
+        "repeat_mv": 1e3 * abs(zero[0]["out"] - searched[-1]["out"]),
         "gain_error_pct": measure.gain_error_pct(
             plus[0]["out"], minus[0]["out"], current_plus, current_minus, ideal),
         "zero_mv": 1e3 * zero[0]["out"],
@@ -94,38 +97,35 @@ def substrate_figures(log, temp_c):
 
 def trim_figures(log, temp_c):
     all_records, trim = read_log(log)
-    if trim is None or len(all_records) < SEARCH_READS + 1:
-        raise MeasureError("trim: the search or its repeat read is missing")
+    if trim is None or len(all_records) < SEARCH_READS:
+        raise MeasureError("trim: the search did not finish")
     untrimmed = all_records[0]
     if untrimmed["code"] != 0:
         raise MeasureError("trim: the first read is not at code 0")
-    repeat = all_records[SEARCH_READS]
-    if repeat["code"] != trim["code"]:
-        raise MeasureError("trim: the repeat read is not at the trim code")
     ideal = measure.ideal_gain_v_per_a(TINT, CC, CH, CINT)
     conductance = 2.0 * pixel_conductance(temp_c)
     return {
         "offset_mv": 1e3 * trim["out"],
         "vos_input_mv": 1e3 * untrimmed["out"] / (ideal * conductance),
-        "repeat_mv": 1e3 * abs(repeat["out"] - trim["out"]),
         "code": trim["code"],
     }
 
 
-def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200):
+def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=range(5, 31)):
     records, _ = bench_reads(log)
-    for record in records:
+    # reads at other wake lengths only walked the pixel onto its target
+    judged = [r for r in records if r["twake"] == reference_cycles or r["twake"] in sweep_cycles]
+    for record in judged:
         if abs(record["out"]) > 0.15:
             raise MeasureError(
                 f"wake: read at code {record['code']:.0f} wake {record['twake']:.0f} is"
                 f" outside full scale ({record['out']:.4f} V)")
     worst = 0.0
-    codes = sorted({r["code"] for r in records})
+    codes = sorted({r["code"] for r in judged})
     if len(codes) < 3:
         raise MeasureError(f"wake: reads at {len(codes)} codes, 3 expected")
     for code in codes:
-        # the first long read of each code only trims the pixel onto the target
-        group = [r for r in records if r["code"] == code][1:]
+        group = [r for r in judged if r["code"] == code]
         reference = [r for r in group if r["twake"] == reference_cycles]
         sweep = [r for r in group if r["twake"] != reference_cycles]
         if len(reference) != 1 or len(sweep) < 2:
@@ -135,34 +135,3 @@ def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200):
             reference[0]["out"])
         worst = max(worst, settled)
     return {"settle_us": worst}
-
-
-FIGURES = {
-    "column": column_figures,
-    "ramp": ramp_figures,
-    "substrate": substrate_figures,
-    "trim": trim_figures,
-    "wake": wake_figures,
-}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in FIGURES:
-        print(f"usage: python3 -m vencol.post {{{'|'.join(FIGURES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = FIGURES[argv[1]](os.path.join(folder, "run.log"), corner_temp())
-    except MeasureError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if math.isinf(value):
-            print(f"{name} = 1e9")
-        else:
-            print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -12,9 +12,10 @@ vvclamp vclamp_src 0 0.33
 rvclamp vclamp_src vclamp 50
 
 * bolometer with substrate temperature and self-heating
+* The clamp on the thermal node only keeps a solver's trial steps finite.
 .subckt bolometer a b dg heat=1
-bcurrent a b i = v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + v(th))) / 20e3
-bpower 0 th i = {heat} * v(a,b) * v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + v(th))) / 20e3
+bcurrent a b i = v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + min(max(v(th), -5), 5))) / 20e3
+bpower 0 th i = {heat} * v(a,b) * v(a,b) * (1 + v(dg)) * exp(0.02 * (temper - 27 + min(max(v(th), -5), 5))) / 20e3
 cthermal th 0 1e-9
 rthermal th 0 1e7
 .ends bolometer
@@ -35,11 +36,12 @@ vgate_offb vdd_gate vdd 0
 roff vd off 645
 ccol col 0 0.6p
 
-* column under test with its loads
+* column under test with its loads; the next stage also ties out to vclamp through 10 MOhm
 xcolumn vdd 0 col blind vref vclamp out code6 code5 code4 code3 code2 code1 code0
 + pd_seq rst_seq clamp_seq sel_seq sel_gate selb_gate column
 cvo xcolumn.vo 0 2p
 cout out 0 5p
+rout out vclamp_src 10meg
 
 * trim code pins through kit buffers
 vcode6 code6_in 0 {code6}

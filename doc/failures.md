@@ -1,0 +1,57 @@
+# Design failures
+
+Each entry is a failure met while the column was designed, with its cause and the fix that was made.
+
+## Sequencer under co-simulation
+
+**The sequencer counted two clock edges for each one.** The adc_bridge had separate low and high thresholds, so a 1 ns input edge passed through an unknown state, and Verilog takes 0 to X and X to 1 as two rising edges. Fix: one threshold (in_low = in_high = 0.6 V) on every bridge into the sequencer.
+
+**ngspice crashed on the first co-simulated deck.** The bridge's analog list had one node more than its digital list. Fix: the lists were made equal; a crash of this kind is now the first thing checked on a new bridge.
+
+**A read request was lost after reset.** The request fell while the reset synchroniser was still releasing, so the sequencer never saw it. Fix: the fixture raises read 300 ns after rst_n.
+
+**A second transient in one ngspice run failed.** Icarus under d_cosim runs once a process ("This VVP simulation has already run and can not be reused"), so a trim search of several transients in one deck cannot work. Fix: every read is its own ngspice run, driven by vencol/bench.py with the same header and seed, so the mismatch sample stays the same across the reads of a bench.
+
+**Reads took about a minute each.** The bench clock's analog edges made ngspice take a dozen steps at each edge, 60 % of all steps, and a 1 ns print step held the maximum step at 1 ns. Fix: the clock is a digital d_osc, which reaches only the sequencer; the maximum step is 4 ns. A read at tt now takes about 18 s.
+
+**A read aborted with "time reversal in Icarus Shim VPI".** With a 10 ns maximum step, ngspice rejected a step just after a sequencer event, and Icarus cannot go back in time. Fix: a 4 ns maximum step, and a read that still meets it is repeated at 1 ns.
+
+## Integrator
+
+**The first OTA lost gain at ff_hot (59 dB) and missed 1e9 rad/s.** Its NMOS second stage set the first-stage output near 0.3 V and squeezed the NMOS cascode and mirror into their low-Vds region, where sg13_lv NMOS devices have an intrinsic gain of only 20 to 35. Fix: a folded-cascode first stage into a PMOS second-stage driver, which puts the first-stage output near 0.75 V.
+
+**The OTA could not reach 1e9 rad/s with 60 degrees of margin.** With the input pair on col the integrating feedback factor was 0.42, so the loop crossed near the output pole. Fix: 8 pF of ballast on col (feedback factor about 0.15) and a 0.42 pF Miller capacitor. The bandwidth term of the gain error, G/(wu Cint), does not depend on the col capacitance.
+
+**The reset loop had 43 degrees, and 58 degrees after the ballast.** The reset resistor with Cint and the col capacitance puts a lagging pole-zero pair below the crossing. Fix: 60 kOhm moves the pair lower; the reset loop now has 61.7 degrees at tt.
+
+**The cascode gate biases drifted 0.14 V across corners.** They came from NMOS diodes, which follow threshold and temperature rather than the input level. Fix: rppd drops carrying a fixed share of the bias current.
+
+**The Miller zero sat on the wrong side of the crossing.** 2.6 kOhm put it at 1.1e9 rad/s (14 degrees of margin). Fix: a zero resistor that places the zero on the output pole, 11 kOhm with the final Miller capacitor.
+
+## Buffer, hold and row gates
+
+**The buffer latched at vdd.** The feedback went to the wrong input device. Fix: the output drives the mirror-side device of the pair.
+
+**The pixel and blind row gates differed by 32 Ohm at ss_cold.** Their NMOS devices have their sources on opposite sides. Fix: NMOS widened from 20 um to 26 um, now 19 Ohm apart with drops 0.14 mV apart.
+
+**The hold bench started cds at 0.77 V.** `.ic` with `uic` left the coupling capacitor uncharged while vo stepped. Fix: the bench precharges cds through switches that open before the measurement.
+
+## Bias and trim DAC
+
+**The start-up device never turned off, and the bias ran at twice its current.** Its gate's pull-up was stronger than its pull-down. Fix: two long pull-up devices in series and a stronger pull-down.
+
+**The bias woke 0.25 us late.** The start-up gate was clamped low in power-down and charged through the weak pull-up. Fix: precharge it high while down.
+
+**The DAC output started 0.3 us late.** Its gate lines started at the near rail and slewed on the 1 uA reference. Fix: each line is parked at the far rail in power-down and each diode closes through a drain switch.
+
+**The DAC's LSB is 19 nA at tt, 12 nA at ss_cold and 28 nA at ff_hot, and its two signs differ by 12 %.** The references sit at their gate voltage while the units sit near 0.45 V and 0.75 V, so drain-induced barrier lowering changes the ratio; the beta-multiplier current is close to PTAT. Not fixed: the trim search measures the actual step, so the trimmed offset holds, but a drain-regulated reference and a flatter bias current are needed.
+
+## Noise
+
+**The readout noise is 4.9 mV against 1 mV (noise bench, tt, schematic).** Flicker noise of the OTA's NMOS folding sinks gives 3.2 mV, and the DAC's small units give 3.6 mV at code +63. Not fixed: see signoff/pending.
+
+The first attempt at the noise row was made on copies of the OTA and the DAC and did not reach 1 mV, so neither copy replaced the circuits:
+
+- OTA: a per-device split of .noise showed the PMOS cascode mirror (65 % of the noise power) and the NMOS folding sinks (28 %) ahead of the input pair. Degenerating the sinks (5 kOhm rppd) and the mirror (18 kOhm, bypassed by 1 pF) brought the OTA's share from 3.24 mV to 1.18 mV at tt, but cut the DC gain at ff_hot to 76.9 dB, below the 80 dB the INL needs. The pair's own flicker and its 9 nV per root hertz of white noise then give 0.95 mV. PMOS flicker here is about 5.4e-9 V2 um2 at 0.1 Hz against 1.8e-9 to 2.6e-9 for NMOS in weak inversion, so an NMOS-input pair would be quieter for the same area.
+- DAC: shortening its mirror chain and resizing the units brought its own noise from 1.85 mV to 0.64 mV at code +63, but the bias block's core devices (three 2 um by 2 um devices in deep weak inversion) add about 2.9 mV there, because every mirror copies their noise in proportion to the code. The DAC at +63 reached 2.99 mV against 3.6 mV.
+- At ff_hot the bench bolometers are 6.3 kOhm, so G, and with it the OTA's share, is 3.2 times that at tt.
