@@ -5,7 +5,7 @@ CONFIG := signoff/vencol.toml
 BENCH ?= column
 CORNER ?= tt
 
-.PHONY: all rtl lock sim read test signoff check clean
+.PHONY: all rtl lock sim read test signoff check plots clean
 
 all: rtl
 
@@ -36,6 +36,10 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 check: rtl test signoff
+
+# datasheet plots from the last signoff run
+plots:
+	$(PYTHON) -m vencol.plots
 
 clean:
 	rm -rf build

@@ -47,14 +47,14 @@ Plan review
      - serious
      - Every read of a pixel is its own transient, starting at substrate
        temperature.
-     - reads.ctl (one transient a read) in every column bench
+     - vencol/bench.py (one ngspice run a read) in every column bench
    * - 5
      - A corner read with no trim code sits 150 mV per mV of offset away from
        vclamp, outside the buffer range.
      - serious
      - Every column bench finds its own trim code first; buffer linear from
        0.16 to 0.50 V at ss_cold.
-     - reads.ctl trim search; buffer_range
+     - vencol/bench.py trim search; buffer_range
    * - 6
      - A fixed wake length could not measure settling, and the first crossing
        inside 1 mV was taken as settled; the DAC was never exercised.
@@ -67,8 +67,11 @@ Plan review
      - A trim search that re-reads the deck can change the mismatch sample
        between its steps.
      - serious
-     - Codes are set with alter on the code-pin sources within one run.
-     - trim bench (repeat read at the kept code, trim.repeat_mv)
+     - Icarus under d_cosim runs once a process, so each read is its own
+       ngspice run; every run of a bench shares the header and seed that
+       signoff writes, so the mismatch sample stays the same.
+     - column bench (column.repeat_mv, the kept code read again in a new run);
+       the trim bench's 30 samples differ
    * - 8
      - .noise with the reset open has no DC operating point and reads low.
      - serious
@@ -96,7 +99,7 @@ Plan review
      - A binary search stops a whole step from zero, 22.6 mV against 30 mV.
      - minor
      - Keep the nearer of the two codes around zero.
-     - reads.ctl trim search; trim bench
+     - vencol/bench.py trim search; tests/test_bench.py; trim bench
    * - 13
      - The sequencer had no reset, and valid fell on the edge where pd rose.
      - minor
@@ -135,7 +138,8 @@ Second review
        -20 C, so G and the OTA noise share triple at ff_hot.
      - serious
      - The bench bolometers follow substrate temperature from 20 kOhm at 27 C
-       in every bench and in every folding.
+       in every bench and in every folding. The OTA was rebudgeted to
+       1e9 rad/s at every corner; the noise row stays open at ff_hot.
      - benches/include/fixture.inc; vencol/noise.py; ota_loop
    * - 17
      - The noise row judged codes 0 and 8 only, while the shared bias noise

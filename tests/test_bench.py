@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from vencol.bench import Column
+from vencol.bench import Column, walk_onto
 from vencol.measure import MeasureError
 
 
@@ -15,7 +15,7 @@ class LinearColumn(Column):
         super().__init__(tmp_path, "header.spice", "cells.spice", 27.0, echo=False)
         self.offset, self.per_code = offset, slope
 
-    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40):
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
         out = self.offset + self.per_code * max(-63, min(63, code))
         self.records.append({"index": self.count, "code": code, "dg": dg, "dgb": dgb,
                              "twake": twake, "tint": tint, "out": out})
@@ -70,3 +70,33 @@ def test_deck_runs_past_the_valid_window(tmp_path):
     stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
     # read at 0.5 us, then 20 + 40 + 17 cycles: valid ends at 8.1 us
     assert 8.1e-6 < stop < 8.5e-6
+
+
+class ClippedColumn(LinearColumn):
+    """Reads 1.6 V a unit of dg, offset by the code, clipped at +/-0.3 V."""
+
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        out = max(-0.3, min(0.3, self.offset + self.per_code * code + dg))
+        self.records.append({"index": self.count, "code": code, "dg": dg, "dgb": dgb,
+                             "twake": twake, "tint": tint, "out": out})
+        self.count += 1
+        return out
+
+
+def test_walk_reaches_the_target_from_a_clipped_start(tmp_path):
+    # code -63 at 30 mV a code needs dg = 1.94; a guess of 1.0 reads clipped at -0.3 V
+    column = ClippedColumn(0.0, 0.03, tmp_path)
+    dg = walk_onto(column, -63, 0.05, 1.0, 1.0)
+    assert abs(0.03 * -63 + dg - 0.05) <= 0.02
+    assert len(column.records) <= 8
+
+
+def test_walk_fails_when_the_target_is_out_of_reach(tmp_path):
+
+    class Stuck(ClippedColumn):
+        def read(self, **kwargs):
+            super().read(**kwargs)
+            return -0.3
+
+    with pytest.raises(MeasureError):
+        walk_onto(Stuck(0.0, 0.03, tmp_path), -63, 0.05, 1.0, 1.0)

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 100e-9
 LOGIC_HIGH = 1.2
 SEARCH_STEP = 16
+SEARCH_RELTOL = "1e-4"
 CODE_LIMIT = 63
 
 
@@ -30,7 +31,7 @@ def bits(value, count):
 class Column:
     """Runs reads of the whole column at the corner signoff gives."""
 
-    def __init__(self, folder, header, netlist, temp, reltol="1e-4", echo=True):
+    def __init__(self, folder, header, netlist, temp, reltol=SEARCH_RELTOL, echo=True):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
@@ -55,7 +56,7 @@ class Column:
 
     # The run starts from zero with uic and powers up before the read request,
     # because no DC operating point converges at ss_cold with the column asleep.
-    def deck(self, index, code, dg, dgb, twake, tint, max_step):
+    def deck(self, index, code, dg, dgb, twake, tint, max_step, reltol=None):
         magnitude = min(abs(int(code)), CODE_LIMIT)
         code_bits = bits(magnitude, 6) + [1 if code < 0 else 0]
         wake = max(int(twake), 5)
@@ -73,7 +74,7 @@ class Column:
 .include {ROOT}/circuits/core.spice
 .include {ROOT}/circuits/column.spice
 .model sequencer d_cosim simulation="ivlng" sim_args=["./seq"]
-.options method=gear reltol={self.reltol}
+.options method=gear reltol={reltol or self.reltol}
 
 .control
 save out vclamp valid
@@ -89,7 +90,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 .end
 """
 
-    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40):
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
         """One read from sleep; returns out - vclamp in volts."""
         index = self.count
         self.count += 1
@@ -100,7 +101,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         # after a sequencer event aborts the run; such a read is repeated with
         # a finer step.
         for max_step in (4e-9, 1e-9):
-            path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step))
+            path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             with open(log, "w") as handle:
                 result = subprocess.run(
                     ["ngspice", "-b", path.name], cwd=self.folder, stdout=handle,
@@ -141,16 +142,17 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 
     def trim(self):
         """Finds the code whose zero-signal read lies nearest zero, in four reads."""
-        first = self.read(code=0)
+        # the search only needs to land on a code, so it runs at the looser tolerance
+        first = self.read(code=0, reltol=SEARCH_RELTOL)
         step = -SEARCH_STEP if first > 0 else SEARCH_STEP
-        second = self.read(code=step)
+        second = self.read(code=step, reltol=SEARCH_RELTOL)
         slope = (second - first) / step
         if slope <= 0:
             raise MeasureError(f"trim: the DAC moves the output the wrong way ({slope:.4g} V a code)")
         low = math.floor(-first / slope)
         low = max(-CODE_LIMIT, min(CODE_LIMIT - 1, low))
-        out_low = self.read(code=low)
-        out_high = self.read(code=low + 1)
+        out_low = self.read(code=low, reltol=SEARCH_RELTOL)
+        out_high = self.read(code=low + 1, reltol=SEARCH_RELTOL)
         code, out = (low, out_low) if abs(out_low) <= abs(out_high) else (low + 1, out_high)
         if self.echo:
             print(f"trim: code {code} out {out!r}", flush=True)
@@ -194,21 +196,40 @@ def run_trim(column):
     return post.trim_figures(column.log(), column.temp)
 
 
-def run_wake(column, wakes=tuple(range(5, 30, 2)), reference=200, target=0.05,
-             calibration=40, tolerance=0.02):
+def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads=8):
+    """Pixel step that puts a read at this code within tolerance of the target.
+
+    The output rises with the pixel's conductance at about one volt a volt-step;
+    a clipped read only slows the walk, and a bracketed target is closed by
+    false position, or by halving where an end is clipped.
+    """
+    below = above = None
+    dg = guess
+    for _ in range(reads):
+        out = column.read(code=code, dg=dg, twake=twake)
+        if abs(out - target) <= tolerance:
+            return dg
+        if out < target and (below is None or dg > below[0]):
+            below = (dg, out)
+        if out > target and (above is None or dg < above[0]):
+            above = (dg, out)
+        if below and above:
+            if max(abs(below[1]), abs(above[1])) < 0.2:
+                dg = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
+            else:
+                dg = 0.5 * (below[0] + above[0])
+        else:
+            dg += (target - out) * volt
+    raise MeasureError(f"wake: no pixel step puts code {code} on {target} V in {reads} reads")
+
+
+def run_wake(column, wakes=tuple(range(5, 30, 2)), reference=200, target=0.05):
     column.trim()
     volt = per_volt(column.temp)
     for code in (-63, 0, 63):
         # offset the pixel against the settled DAC, then walk it onto the target
-        guesses = [target * volt - (code - column.trim_code) * column.slope * volt]
-        results = [column.read(code=code, dg=guesses[0], twake=calibration)]
-        guesses.append(guesses[0] + (target - results[0]) * volt)
-        results.append(column.read(code=code, dg=guesses[1], twake=calibration))
-        if abs(results[1] - target) > tolerance and results[1] != results[0]:
-            slope = (results[1] - results[0]) / (guesses[1] - guesses[0])
-            guesses.append(guesses[1] + (target - results[1]) / slope)
-            results.append(column.read(code=code, dg=guesses[2], twake=calibration))
-        dg = guesses[-1]
+        guess = target * volt - (code - column.trim_code) * column.slope * volt
+        dg = walk_onto(column, code, target, guess, volt)
         for twake in wakes:
             column.read(code=code, dg=dg, twake=twake)
         column.read(code=code, dg=dg, twake=reference)
@@ -232,7 +253,7 @@ def main(argv):
         print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}}", file=sys.stderr)
         return 2
     try:
-        column = Column.from_environment(RELTOL.get(argv[1], "1e-4"))
+        column = Column.from_environment(RELTOL.get(argv[1], SEARCH_RELTOL))
         figures = RUNS[argv[1]](column)
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

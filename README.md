@@ -24,16 +24,7 @@ RESULTS_TABLE
 
 Rows marked open stand in signoff/pending with their reason.
 
-## What changed from the published design
-
-The column follows the readout of *Low-noise readout circuit of VO2-based uncooled focal plane array* (section 2), a 5 V-class design, and changes it where a 1.2 V process demands it:
-
-| change | reason |
-|---|---|
-| bolometer bias +/-0.3 V about 0.45 V | the 1.2 V supply leaves no room for the published bias; 0.3 V still carries 15 uA through 20 kOhm |
-| full scale +/-0.15 V at the CDS output | the OTA and the buffer must stay linear between the rails at 1.14 V |
-| 7-bit trim DAC at the virtual ground | at 1.5 mV per nA a column offset of 100 nA would leave the range; the DAC cancels it per column |
-| amplifier buffer in place of source followers | a follower's threshold drop does not fit in 1.2 V, and the buffer drives the 5 pF load at unity gain |
+doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 
 ## Ports
 

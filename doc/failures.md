@@ -14,6 +14,8 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **Reads took about a minute each.** The bench clock's analog edges made ngspice take a dozen steps at each edge, 60 % of all steps, and a 1 ns print step held the maximum step at 1 ns. Fix: the clock is a digital d_osc, which reaches only the sequencer; the maximum step is 4 ns. A read at tt now takes about 18 s.
 
+**No operating point converged at ss_cold.** Gmin and source stepping failed and the transient fallback stopped with "timestep too small", with the column asleep and with it awake; the bolometer model's exponent and the floating col, cds and out nodes in power-down made it worse. Fix: col is parked at vref in power-down (xpark in core), the bench's next stage ties out to vclamp through 10 MOhm, the bolometer's thermal node is clamped inside its exponent, and every read starts from zero with uic and powers up during the 500 ns before the read request.
+
 **A read aborted with "time reversal in Icarus Shim VPI".** With a 10 ns maximum step, ngspice rejected a step just after a sequencer event, and Icarus cannot go back in time. Fix: a 4 ns maximum step, and a read that still meets it is repeated at 1 ns.
 
 ## Integrator
@@ -45,6 +47,8 @@ Each entry is a failure met while the column was designed, with its cause and th
 **The DAC output started 0.3 us late.** Its gate lines started at the near rail and slewed on the 1 uA reference. Fix: each line is parked at the far rail in power-down and each diode closes through a drain switch.
 
 **The DAC's LSB is 19 nA at tt, 12 nA at ss_cold and 28 nA at ff_hot, and its two signs differ by 12 %.** The references sit at their gate voltage while the units sit near 0.45 V and 0.75 V, so drain-induced barrier lowering changes the ratio; the beta-multiplier current is close to PTAT. Not fixed: the trim search measures the actual step, so the trimmed offset holds, but a drain-regulated reference and a flatter bias current are needed.
+
+**At ff_hot the trim search kept a code 32 mV from zero (column bench).** The step from code 0 to code -1 is about 50 mV there against about 20 mV for the other steps, because the sink array leaks about 24 nA at code 0, and the search assumes a straight transfer around the estimate. Not fixed: the reads stay inside full scale, and the trimmed-offset row is judged at tt only.
 
 ## Noise
 
