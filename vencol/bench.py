@@ -196,15 +196,17 @@ def run_trim(column):
     return post.trim_figures(column.log(), column.temp)
 
 
-def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads=8):
+def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads=10):
     """Pixel step that puts a read at this code within tolerance of the target.
 
-    The output rises with the pixel's conductance at about one volt a volt-step;
-    a clipped read only slows the walk, and a bracketed target is closed by
-    false position, or by halving where an end is clipped.
+    The output rises with the pixel's conductance at about one volt a volt-step.
+    Steps double while the reads stay on one side, since a clipped read hardly
+    moves, and a bracketed target is closed by false position, or by halving
+    where an end is clipped.
     """
     below = above = None
     dg = guess
+    reach = 1.0
     for _ in range(reads):
         out = column.read(code=code, dg=dg, twake=twake)
         if abs(out - target) <= tolerance:
@@ -219,7 +221,9 @@ def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads
             else:
                 dg = 0.5 * (below[0] + above[0])
         else:
-            dg += (target - out) * volt
+            # widen the step while the reads stay on one side, as a clipped read does
+            dg += (target - out) * volt * reach
+            reach *= 2.0
     raise MeasureError(f"wake: no pixel step puts code {code} on {target} V in {reads} reads")
 
 

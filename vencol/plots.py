@@ -1,6 +1,7 @@
 """Datasheet plots from the records of a signoff run.
 
-Writes doc/ramp.png and doc/wake.png from build/signoff/vencol/spec.
+Writes doc/ramp.png and doc/wake.png from build/signoff/vencol/spec, or from
+the spec folder given as the argument.
 """
 
 import sys
@@ -19,15 +20,15 @@ CORNERS = (("tt", 27.0), ("ss_cold", -20.0), ("ff_hot", 85.0))
 SPEC = Path("build/signoff/vencol/spec")
 
 
-def bench_records(bench, corner):
-    records, _ = read_log(SPEC / bench / corner / "reads.log")
+def bench_records(bench, corner, spec=SPEC):
+    records, _ = read_log(Path(spec) / bench / corner / "reads.log")
     return records[post.SEARCH_READS:]
 
 
-def plot_ramp(path):
+def plot_ramp(path, spec=SPEC):
     figure, (transfer, residual) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner, temp in CORNERS:
-        records = bench_records("ramp", corner)
+        records = bench_records("ramp", corner, spec)
         current = np.array([post.PIXEL_BIAS * post.pixel_conductance(temp) * r["dg"] for r in records])
         out = np.array([r["out"] for r in records])
         zero = out[np.argmin(np.abs(current))]
@@ -47,9 +48,9 @@ def plot_ramp(path):
     figure.savefig(path, dpi=80)
 
 
-def plot_wake(path, corner="tt"):
+def plot_wake(path, spec=SPEC, corner="tt"):
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    records = bench_records("wake", corner)
+    records = bench_records("wake", corner, spec)
     for code in sorted({r["code"] for r in records}):
         group = [r for r in records if r["code"] == code and 5 <= r["twake"] <= 30]
         reference = [r for r in records if r["code"] == code and r["twake"] == 200][-1]["out"]
@@ -65,13 +66,14 @@ def plot_wake(path, corner="tt"):
     figure.savefig(path, dpi=80)
 
 
-def main():
+def main(argv):
+    spec = argv[1] if len(argv) > 1 else SPEC
     print("plots: ramp", flush=True)
-    plot_ramp("doc/ramp.png")
+    plot_ramp("doc/ramp.png", spec)
     print("plots: wake", flush=True)
-    plot_wake("doc/wake.png")
+    plot_wake("doc/wake.png", spec)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

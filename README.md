@@ -20,7 +20,24 @@ The CDS output is out - vclamp = k Q / Cint with k = Cc / (Cc + Ch + Cp), about 
 
 Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, and names its bench and corner. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C, so they are 51 kOhm at -20 C and 6.3 kOhm at 85 C. `signoff run signoff/vencol.toml` writes the whole table to build/signoff/vencol/spec/table.md.
 
-RESULTS_TABLE
+| row | bench and figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -8.85 | -14.6 | -9.34 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0071 | 0.0104 | 0.0385 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.7 | 56.2 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -12.4 to +13.4 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv | reported at tt | -1.43 to +1.96 | | | reported |
+| readout noise, estimate | noise.cds_rms_mv | 1 or less | 4.90 | 3.13 | 11.5 | open |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | | | | not yet recorded |
+| active power | power.active_uw | 250 or less at tt | 221 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 3.09 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 61.7 | 62.3 | 64.2 | met |
+| buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
+| bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
+| model agreement | model.agree_mv | 2 or less | | | | not built |
+| sequencer bench, reset test, flow | seq_bench, seq_flow | | | | | not built |
+
+The trim figures come from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
 
 Rows marked open stand in signoff/pending with their reason.
 
