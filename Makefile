@@ -5,7 +5,7 @@ CONFIG := signoff/vencol.toml
 BENCH ?= column
 CORNER ?= tt
 
-.PHONY: all rtl lock sim read test signoff check plots clean
+.PHONY: all rtl lock sim read test signoff check plots crossings clean
 
 all: rtl
 
@@ -43,3 +43,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the ranges, recorded in sweeps/crossings.md
+crossings: rtl
+	signoff run sweeps/crossings.toml || true
+	cp build/signoff/crossings/spec/table.md sweeps/crossings.md

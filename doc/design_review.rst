@@ -145,6 +145,7 @@ Second review
      - The noise row judged codes 0 and 8 only, while the shared bias noise
        grows with code up to 63.
      - serious
-     - The noise bench also folds the DAC at -63 and +63 and reports the
-       largest total.
-     - noise bench
+     - The noise bench also folds the DAC with its bias at -63 and +63, and
+       the largest total of the four codes is a row of its own
+       (noise_full_code, 1 mV).
+     - noise bench; tests/test_noise.py

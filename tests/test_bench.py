@@ -68,8 +68,8 @@ def test_deck_runs_past_the_valid_window(tmp_path):
     column = Column(tmp_path, "header.spice", "cells.spice", 27.0, echo=False)
     deck = column.deck(0, 0, 0.0, 0.0, 20, 40, 4e-9)
     stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-    # read at 0.5 us, then 20 + 40 + 17 cycles: valid ends at 8.1 us
-    assert 8.1e-6 < stop < 8.5e-6
+    # read at 0.55 us, then 20 + 40 + 17 cycles: valid ends at 8.15 us
+    assert 8.15e-6 < stop < 8.6e-6
 
 
 class ClippedColumn(LinearColumn):

@@ -54,13 +54,14 @@ class Column:
             link.symlink_to(sequencer)
         return column
 
-    # The run starts from zero with uic and powers up before the read request,
-    # because no DC operating point converges at ss_cold with the column asleep.
+    # The run starts from zero with uic and powers up before the read request
+    # at 550 ns, because no DC operating point converges at ss_cold with the
+    # column asleep.
     def deck(self, index, code, dg, dgb, twake, tint, max_step, reltol=None):
         magnitude = min(abs(int(code)), CODE_LIMIT)
         code_bits = bits(magnitude, 6) + [1 if code < 0 else 0]
         wake = max(int(twake), 5)
-        stop = 500e-9 + (wake + int(tint) + 18) * CLOCK
+        stop = 600e-9 + (wake + int(tint) + 18) * CLOCK
         params = [f"code{j}={LOGIC_HIGH * b}" for j, b in enumerate(code_bits)]
         params += [f"tint{j}={LOGIC_HIGH * b}" for j, b in enumerate(bits(tint, 7))]
         params += [f"twake{j}={LOGIC_HIGH * b}" for j, b in enumerate(bits(twake, 8))]

@@ -45,7 +45,10 @@ def dac_codes(log_text):
             match = DAC_LINE.match(line)
             if not match:
                 raise MeasureError(f"garbled dac line: {line!r}")
-            codes.append(float(match["code"]))
+            try:
+                codes.append(float(match["code"]))
+            except ValueError:
+                raise MeasureError(f"garbled dac line: {line!r}") from None
     if len(codes) != DAC_CODES:
         raise MeasureError(f"{len(codes)} dac codes in the log, {DAC_CODES} expected")
     return codes
@@ -82,7 +85,7 @@ def fold(folder, temp_c):
         "ktc_mv": 1e3 * math.hypot(reset, clamp),
         "buffer_mv": 1e3 * buffer,
     }
-    totals = []
+    totals = {}
     for index, code in enumerate(codes):
         freq, density = read_spectrum(os.path.join(folder, f"noise_dac_{index}"))
         dac = measure.current_to_out_rms(freq, density, CINT, TRANSFER, TINT)
@@ -90,8 +93,11 @@ def fold(folder, temp_c):
         label = f"{int(code):+d}".replace("+", "p").replace("-", "m")
         figures[f"dac_{label}_mv"] = 1e3 * dac
         figures[f"total_{label}_mv"] = 1e3 * total
-        totals.append(total)
-    figures["cds_rms_mv"] = 1e3 * max(totals)
+        totals[code] = total
+    if 0 not in totals or 8 not in totals:
+        raise MeasureError("the dac was not folded at codes 0 and 8")
+    figures["cds_rms_mv"] = 1e3 * max(totals[0], totals[8])
+    figures["cds_rms_full_mv"] = 1e3 * max(totals.values())
     return figures
 
 

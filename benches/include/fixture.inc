@@ -60,8 +60,8 @@ xcodebuf1 code1 code1_in vdd 0 sg13g2_buf_1
 xcodebuf0 code0 code0_in vdd 0 sg13g2_buf_1
 
 * sequencer inputs: reset, one read request, lengths on pins
-vrstn rstn 0 pwl(0 0 120n 0 121n {vdd})
-vread read 0 pwl(0 0 420n 0 421n {vdd} 520n {vdd} 521n 0)
+vrstn rstn 0 pwl(0 0 320n 0 321n {vdd})
+vread read 0 pwl(0 0 520n 0 521n {vdd} 620n {vdd} 621n 0)
 vti6 ti6 0 {tint6}
 vti5 ti5 0 {tint5}
 vti4 ti4 0 {tint4}
@@ -90,9 +90,15 @@ adac_high [dpd drst] [pd_seq rst_seq] to_analog_high
 adac_low [dclamp dsel dvalid dbusy] [clamp_seq sel_seq valid busy] to_analog_low
 .model to_analog_low dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=1n t_fall=1n
 
-* 10 MHz clock, rising at 50 ns and every 100 ns after
+* 10 MHz clock, rising at 350 ns and every 100 ns after
 * It stays digital, because it reaches only the sequencer and analog edges
-* would cost the solver a dozen steps each.
+* would cost the solver a dozen steps each. It starts at 300 ns, once the
+* column has powered up from zero: Icarus cannot step back in time, and a
+* clock event inside the power-up transient made ngspice reject a step past it.
 vclock_control clock_control 0 0
-aclock clock_control dclk clock
+aclock clock_control dclock_free clock
+vclock_enable clock_enable 0 pwl(0 0 300n 0 301n {vdd})
+aclock_enable [clock_enable] [dclock_enable] to_digital
+aclock_gate [dclock_free dclock_enable] dclk clock_gate
+.model clock_gate d_and
 .model clock d_osc cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180

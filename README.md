@@ -27,7 +27,8 @@ Every figure below is from the schematic (no layout is drawn yet), with estimate
 | substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.7 | 56.2 | met |
 | offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -12.4 to +13.4 | | | met |
 | input offset before trim, 30 samples | trim.vos_input_mv | reported at tt | -1.43 to +1.96 | | | reported |
-| readout noise, estimate | noise.cds_rms_mv | 1 or less | 4.90 | 3.13 | 11.5 | open |
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 3.33 | 1.41 | 10.6 | open |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 4.90 | 3.13 | 11.5 | open |
 | wake-up | wake.settle_us | 2 or less (1, stretch) | | | | not yet recorded |
 | active power | power.active_uw | 250 or less at tt | 221 | | | met |
 | power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 3.09 | stretch, missed |
@@ -95,7 +96,7 @@ Every read is its own ngspice transient from sleep, driven by vencol/bench.py, b
 | trim | the trim search at zero signal, 30 mismatch samples | trim.offset_mv, trim.vos_input_mv |
 | wake | twake 5 to 29 cycles and 200 cycles at codes -63, 0 and +63, the pixel offset against each code | wake.settle_us |
 | power | one read, then sleep | power.active_uw, power.pd_ua |
-| noise | .noise of the OTA at three output levels, of the DAC with its bias at codes 0, 8, +63 and -63, of the buffer, folded by the read | noise.cds_rms_mv, an estimate |
+| noise | .noise of the OTA at three output levels, of the DAC with its bias at codes 0, 8, +63 and -63, of the buffer, folded by the read | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
 | ota_loop | loop gain integrating and in reset | ota_loop.pm_deg at the upper crossing |
 | buffer_loop | loop gain at unity into 5 pF | buffer_loop.pm_deg |
 | bias_start | pd release and supply ramps of 1 us and 1 ms | bias_start.start_ratio |
