@@ -133,13 +133,22 @@ def test_wake_settles_where_the_sweep_enters_the_band(tmp_path):
     assert figures["settle_us"] == pytest.approx(1.3)
 
 
-def test_wake_fails_when_never_settled_or_out_of_range(tmp_path):
+def test_wake_fails_when_never_settled_or_the_reference_clips(tmp_path):
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(wake_lines(20))), 27.0)
     lines = renumber(wake_lines(0))
-    lines[7] = lines[7].replace("out 0.0502", "out 0.2")
+    reference = max(i for i, line in enumerate(lines) if "twake 200" in line)
+    lines[reference] = lines[reference].replace("out 0.05", "out 0.2")
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, lines), 27.0)
+
+
+def test_wake_allows_an_early_read_outside_full_scale(tmp_path):
+    lines = renumber(wake_lines(4))
+    first_sweep = next(i for i, line in enumerate(lines) if "twake 5 " in line)
+    lines[first_sweep] = lines[first_sweep].replace("out 0.054", "out 0.18")
+    assert "out 0.18" in lines[first_sweep]
+    assert post.wake_figures(write_log(tmp_path, lines), 27.0)["settle_us"] == pytest.approx(1.3)
 
 
 def test_parse_rejects_a_garbled_trim_line():

@@ -115,11 +115,6 @@ def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=r
     records, _ = bench_reads(log)
     # reads at other wake lengths only walked the pixel onto its target
     judged = [r for r in records if r["twake"] == reference_cycles or r["twake"] in sweep_cycles]
-    for record in judged:
-        if abs(record["out"]) > 0.15:
-            raise MeasureError(
-                f"wake: read at code {record['code']:.0f} wake {record['twake']:.0f} is"
-                f" outside full scale ({record['out']:.4f} V)")
     worst = 0.0
     codes = sorted({r["code"] for r in judged})
     if len(codes) < 3:
@@ -130,8 +125,14 @@ def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=r
         sweep = [r for r in group if r["twake"] != reference_cycles]
         if len(reference) != 1 or len(sweep) < 2:
             raise MeasureError(f"wake: code {code:.0f} lacks its reference or sweep")
-        settled = measure.settle_time(
-            [r["twake"] * clock * 1e6 for r in sweep], [r["out"] for r in sweep],
-            reference[0]["out"])
+
+        # A clipped reference would hide a slow DAC; an early read may leave
+        # full scale, since it is far from settled anyway.
+        if abs(reference[0]["out"]) > 0.15:
+            raise MeasureError(
+                f"wake: the settled read at code {code:.0f} is outside full scale"
+                f" ({reference[0]['out']:.4f} V)")
+        wakes = [r["twake"] * clock * 1e6 for r in sweep]
+        settled = measure.settle_time(wakes, [r["out"] for r in sweep], reference[0]["out"])
         worst = max(worst, settled)
     return {"settle_us": worst}

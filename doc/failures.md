@@ -20,6 +20,8 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **The wake bench read clipped values at codes -63 and +63.** The pixel offset that should cancel the DAC came from the search's slope between codes 0 and -16, but the DAC's full code delivers about 1.5 times that slope times 63, so the first reads sat at a rail; a secant step between two clipped reads then set the pixel's conductance change to -186. Fix: the pixel is walked onto its target by reads at a 4 us wake, doubling the step while the reads stay on one side and closing a bracket by false position, or by halving where an end is clipped; a walk that fails to land stops the bench.
 
+**The wake bench failed at ss_cold on a read it should not judge.** At code +63 the 0.5 us wake read 0.18 V, outside full scale, because the DAC had not settled, and the bench failed every read outside full scale. Fix: the settled (20 us) read at each code must lie inside full scale, since a clipped reference is what would hide a slow DAC; an early read may leave full scale, and is judged unsettled like any other far from the reference.
+
 ## Integrator
 
 **The first OTA lost gain at ff_hot (59 dB) and missed 1e9 rad/s.** Its NMOS second stage set the first-stage output near 0.3 V and squeezed the NMOS cascode and mirror into their low-Vds region, where sg13_lv NMOS devices have an intrinsic gain of only 20 to 35. Fix: a folded-cascode first stage into a PMOS second-stage driver, which puts the first-stage output near 0.75 V.
