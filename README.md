@@ -23,13 +23,13 @@ Every figure below is from the schematic (no layout is drawn yet), with estimate
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -8.85 | -14.6 | -9.34 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0071 | 0.0104 | 0.0385 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0070 | 0.0104 | 0.0385 | met |
 | substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.7 | 56.2 | met |
 | offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -12.4 to +13.4 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv | reported at tt | -1.43 to +1.96 | | | reported |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -1.95 to +2.41 | | | reported |
 | readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 3.33 | 1.41 | 10.6 | open |
 | readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 4.90 | 3.13 | 11.5 | open |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | | | | not yet recorded |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.3 | 1.5 | 1.1 | met; stretch missed |
 | active power | power.active_uw | 250 or less at tt | 221 | | | met |
 | power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 3.09 | stretch, missed |
 | OTA phase margin | ota_loop.pm_deg | 60 or more | 61.7 | 62.3 | 64.2 | met |
@@ -38,7 +38,7 @@ Every figure below is from the schematic (no layout is drawn yet), with estimate
 | model agreement | model.agree_mv | 2 or less | | | | not built |
 | sequencer bench, reset test, flow | seq_bench, seq_flow | | | | | not built |
 
-The trim figures come from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
+The figures come from one `signoff run signoff/vencol.toml`, as CI runs it. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
 
 Rows marked open stand in signoff/pending with their reason.
 
@@ -82,7 +82,7 @@ This builds everything, runs the measurement tests and signs off every row at ev
 
     make check
 
-While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner.
+`make check` takes about 45 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run.
 
 ## How the benches read the column
 
