@@ -15,8 +15,11 @@ class LinearColumn(Column):
         super().__init__(tmp_path, "header.spice", "cells.spice", 27.0, echo=False)
         self.offset, self.per_code = offset, slope
 
+    def level(self, code, dg):
+        return self.offset + self.per_code * max(-63, min(63, code))
+
     def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
-        out = self.offset + self.per_code * max(-63, min(63, code))
+        out = self.level(code, dg)
         self.records.append({"index": self.count, "code": code, "dg": dg, "dgb": dgb,
                              "twake": twake, "tint": tint, "out": out})
         self.count += 1
@@ -75,12 +78,8 @@ def test_deck_runs_past_the_valid_window(tmp_path):
 class ClippedColumn(LinearColumn):
     """Reads 1.6 V a unit of dg, offset by the code, clipped at +/-0.3 V."""
 
-    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
-        out = max(-0.3, min(0.3, self.offset + self.per_code * code + dg))
-        self.records.append({"index": self.count, "code": code, "dg": dg, "dgb": dgb,
-                             "twake": twake, "tint": tint, "out": out})
-        self.count += 1
-        return out
+    def level(self, code, dg):
+        return max(-0.3, min(0.3, self.offset + self.per_code * code + dg))
 
 
 def test_walk_reaches_the_target_from_a_clipped_start(tmp_path):
@@ -94,8 +93,7 @@ def test_walk_reaches_the_target_from_a_clipped_start(tmp_path):
 def test_walk_fails_when_the_target_is_out_of_reach(tmp_path):
 
     class Stuck(ClippedColumn):
-        def read(self, **kwargs):
-            super().read(**kwargs)
+        def level(self, code, dg):
             return -0.3
 
     with pytest.raises(MeasureError):

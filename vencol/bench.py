@@ -100,8 +100,8 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 
         # Icarus cannot step back in time, so a step that ngspice rejects just
         # after a sequencer event aborts the run; such a read is repeated with
-        # a finer step.
-        for max_step in (4e-9, 1e-9):
+        # a finer step. The abort comes early in the read, so a retry is cheap.
+        for max_step in (4e-9, 3e-9, 2e-9, 1e-9):
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             with open(log, "w") as handle:
                 result = subprocess.run(

@@ -16,7 +16,7 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **No operating point converged at ss_cold.** Gmin and source stepping failed and the transient fallback stopped with "timestep too small", with the column asleep and with it awake; the bolometer model's exponent and the floating col, cds and out nodes in power-down made it worse. Fix: col is parked at vref in power-down (xpark in core), the bench's next stage ties out to vclamp through 10 MOhm, the bolometer's thermal node is clamped inside its exponent, and every read starts from zero with uic and powers up during the 500 ns before the read request.
 
-**A read aborted with "time reversal in Icarus Shim VPI".** With a 10 ns maximum step, ngspice rejected a step just after a sequencer event, and Icarus cannot go back in time. Fix: a 4 ns maximum step, and a read that still meets it is repeated at 1 ns. Most reads at ff_hot and every read at reltol 1e-5 still met it, at 100 ns, where a clock edge fell inside the power-up transient, and ran again at 1 ns. Fix: the clock starts at 300 ns, once the column has powered up; a read at ff_hot then runs at 4 ns in 28 s instead of about 50 s, with the same result. Reads at reltol 1e-5 (ramp and substrate benches) still step back just after the wake starts at 550 ns, and run again at 1 ns. Not fixed yet.
+**A read aborted with "time reversal in Icarus Shim VPI".** With a 10 ns maximum step, ngspice rejected a step just after a sequencer event, and Icarus cannot go back in time. Fix: a 4 ns maximum step, and a read that still meets it is repeated at 3, 2 and then 1 ns. Most reads at ff_hot and every read at reltol 1e-5 still met it, at 100 ns, where a clock edge fell inside the power-up transient, and ran again at 1 ns. Fix: the clock starts at 300 ns, once the column has powered up; a read at ff_hot then runs at 4 ns in 28 s instead of about 50 s, with the same result. Reads at reltol 1e-5 (ramp and substrate benches) still step back just after the wake starts at 550 ns; one such read at tt ran in 34 s at a 3 ns step against 51 s at 1 ns, within 0.5 uV of it.
 
 **The wake bench read clipped values at codes -63 and +63.** The pixel offset that should cancel the DAC came from the search's slope between codes 0 and -16, but the DAC's full code delivers about 1.5 times that slope times 63, so the first reads sat at a rail; a secant step between two clipped reads then set the pixel's conductance change to -186. Fix: the pixel is walked onto its target by reads at a 4 us wake, doubling the step while the reads stay on one side and closing a bracket by false position, or by halving where an end is clipped; a walk that fails to land stops the bench.
 
