@@ -23,8 +23,8 @@ Every figure below is from the schematic (no layout is drawn yet), with estimate
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -8.85 | -14.6 | -9.34 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0070 | 0.0104 | 0.0385 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.7 | 56.2 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0075 | 0.0113 | 0.0388 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.5 | 56.2 | met |
 | offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -12.4 to +13.4 | | | met |
 | input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -1.95 to +2.41 | | | reported |
 | readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 3.33 | 1.41 | 10.6 | open |
@@ -82,7 +82,7 @@ This builds everything, runs the measurement tests and signs off every row at ev
 
     make check
 
-`make check` takes about 45 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run.
+`make check` takes about 40 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run.
 
 ## How the benches read the column
 
