@@ -82,7 +82,7 @@ This builds everything, runs the measurement tests and signs off every row at ev
 
     make check
 
-`make check` takes about 40 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run.
+`make check` takes about 40 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install).
 
 ## How the benches read the column
 
