@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/vencol.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= column
 CORNER ?= tt
 
-.PHONY: all rtl lock sim read test signoff check plots crossings clean
+.PHONY: all rtl lock sim read test signoff check plots crossings records layout extract clean
 
 all: rtl
 
@@ -16,24 +17,35 @@ build/vencol_seq: rtl/vencol_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# the drawn core from its script, with the kit's PCells
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# the drawn core's extraction with its fingers merged, which every bench simulates
+extract: layout
+	signoff extract -D merged= signoff/vencol_core.toml core
+	$(PYTHON) -m vencol.merge build/extracted/core.spice build/merged/core.spice
+
 # copy the locked limits
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # one bench at one corner
-sim: rtl
+sim: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole column reading three pixels at typical
-read: rtl
+read: rtl extract
 	signoff sim $(CONFIG) column --corner tt
 	grep -E '^(read|trim):' build/signoff/vencol.sim.column/spec/column/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration, each to its own verdict
+signoff: rtl extract
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: rtl test signoff
 
@@ -48,3 +60,7 @@ clean:
 crossings: rtl
 	signoff run sweeps/crossings.toml || true
 	cp build/signoff/crossings/spec/table.md sweeps/crossings.md
+
+# tint 40, 42 and 43 and the halved tolerance at typical, recorded in sweeps/records.log
+records: rtl extract
+	signoff sim sweeps/records.toml tint ramp_half substrate_half --corner tt > sweeps/records.log 2>&1 || true

@@ -1,16 +1,26 @@
 * vencol readout noise: block spectra for the read's folding
 
-* integrator ota, held at a dc output level by a servo open above 1 Hz
-xota vdd 0 inp col vo ibias pd pdb ota
+* The ota's noise is taken from its schematic, whose devices the pre group
+* names; the drawn core's extraction does not keep those names.
+.include $ROOT/circuits/ota.spice
+
+* integrator ota with its own bias block, held at a dc output level by a
+* servo open above 1 Hz
+xota vdd 0 inp col vo iota pd pdb chop chopb ota
+xbias_ota vdd 0 pd pdb iota ibuf_ota idac_ota bias
+xdiode_ota_buf ibuf_ota ibuf_ota vdd vdd sg13_lv_pmos w=2u l=2u
+xdiode_ota_dac idac_ota idac_ota vdd vdd sg13_lv_pmos w=2u l=2u
+* start its bias core at the running point
+.nodeset v(xbias_ota.nb)=0.3 v(xbias_ota.pb)=0.7
 vdd vdd 0 {vdd}
-ibias ibias 0 4e-6
 vpd pd 0 0
 vpdb pdb 0 {vdd}
+vchop chop 0 0
+vchopb chopb 0 {vdd}
 vinp inp 0 dc 0.45 ac 1
 cload vo 0 2p
 xcc vo cds cap_cmim w=25.8u l=25.8u
-chold cds 0 0.33p
-rhold cds 0 1e9
+vcds cds 0 0.33
 vlevel level 0 0
 efeedback feedback 0 vo level 1
 lservo feedback col 1e6
@@ -48,25 +58,61 @@ cbout bout 0 5p
 .control
 op
 let supply = v(vdd)
+let gate = @n.xota.xpaira1.nsg13_lv_pmos[cgg] + @n.xota.xpaira2.nsg13_lv_pmos[cgg]
+echo "ota: gate_farad $&gate"
 setplot const
 let supply = op1.supply
 destroy all
 
-* ota input noise at three output levels
+* ota input noise at three output levels in each static chop state
+* Group pre holds the devices ahead of chopper 2, whose noise the chopper
+* moves: chopper 1, the input pair, the folding sinks with their
+* degeneration, and chopper 2's own switches, named one by one below. Group
+* post is every other source of the run (cascodes, load mirror, output stage,
+* bias devices and resistors), taken as the total less pre, so that a device
+* added later lands in post.
 let levels = vector(3)
 let levels[0] = 0.25
 let levels[1] = 0.45
 let levels[2] = 0.65
-let k = 0
-while k < 3
-  let shift = levels[k] - 0.45
-  alter vlevel dc = $&shift
-  noise v(vo) vinp dec 20 0.1 1e9
-  setplot previous
-  wrdata noise_ota_$&k inoise_spectrum
-  destroy all
-  let k = k + 1
+let chopped = 0
+while chopped < 2
+  set state = a
+  if chopped > 0
+    set state = b
+  end
+  let level = supply * chopped
+  alter vchop dc = $&level
+  let level = supply * (1 - chopped)
+  alter vchopb dc = $&level
+  let k = 0
+  while k < 3
+    let shift = levels[k] - 0.45
+    alter vlevel dc = $&shift
+    noise v(vo) vinp dec 20 0.1 1e9 1
+    setplot previous
+    let gain_squared = (onoise_spectrum / inoise_spectrum)^2
+    let pre = onoise_n.xota.xch1aa.nsg13_lv_nmos^2 + onoise_n.xota.xch1ab.nsg13_lv_nmos^2
+    let pre = pre + onoise_n.xota.xch1ba.nsg13_lv_nmos^2 + onoise_n.xota.xch1bb.nsg13_lv_nmos^2
+    let pre = pre + onoise_n.xota.xpaira1.nsg13_lv_pmos^2 + onoise_n.xota.xpaira2.nsg13_lv_pmos^2
+    let pre = pre + onoise_n.xota.xpairb1.nsg13_lv_pmos^2 + onoise_n.xota.xpairb2.nsg13_lv_pmos^2
+    let pre = pre + onoise_n.xota.xsinka.nsg13_lv_nmos^2 + onoise_n.xota.xsinkb.nsg13_lv_nmos^2
+    let pre = pre + onoise_n.xota.xdega.nr1^2 + onoise_n.xota.xdegb.nr1^2
+    let pre = pre + onoise_n.xota.xch2aa.nsg13_lv_nmos^2 + onoise_n.xota.xch2ab.nsg13_lv_nmos^2
+    let pre = pre + onoise_n.xota.xch2ba.nsg13_lv_nmos^2 + onoise_n.xota.xch2bb.nsg13_lv_nmos^2
+    let post = onoise_spectrum^2 - pre
+    let pre_density = sqrt(pre / gain_squared)
+    let post_density = sqrt(post / gain_squared)
+    wrdata noise_ota_{$state}_{$&k}_pre pre_density
+    wrdata noise_ota_{$state}_{$&k}_post post_density
+    destroy all
+    let k = k + 1
+  end
+  let chopped = chopped + 1
 end
+alter vlevel dc = 0
+alter vchop dc = 0
+alter vchopb dc = $&supply
 
 * dac output current noise at codes 0, 8, +63 and -63
 let codes = vector(4)

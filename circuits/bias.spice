@@ -2,22 +2,28 @@
 .subckt bias vdd vss pd pdb iota ibuf idac
 
 * core mirror
-xp1 nb pb vdd vdd sg13_lv_pmos w=2u l=2u
-xp2 pb pb vdd vdd sg13_lv_pmos w=2u l=2u
+* Every core device is four 2 um fingers, and the resistor a quarter, so the
+* core runs at four times the unit current with the same current density.
+* Its noise in iota is then half as large.
+xp1 nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xp2 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 
 * core diode
-xn1 nb nb vss vss sg13_lv_nmos w=2u l=2u
+xn1 nb nb vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * eight-fold partner over the resistor
-xn2a pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2b pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2c pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2d pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2e pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2f pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2g pb nb ns vss sg13_lv_nmos w=2u l=2u
-xn2h pb nb ns vss sg13_lv_nmos w=2u l=2u
-xr ns vss vss rppd w=0.5u l=28u b=13
+xn2a pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2b pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2c pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2d pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2e pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2f pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2g pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+xn2h pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
+* rhigh falls 0.23 % per K, so the current rises 1.35 times from 27 C to
+* 85 C and twice from tt to ff_hot, which holds the ota pair's gm up where
+* the bolometers' conductance is largest
+xr ns vss vss rhigh w=0.5u l=16.75u
 
 * start-up
 xs1 pb su sx vss sg13_lv_nmos w=0.5u l=0.5u
@@ -34,7 +40,7 @@ xdn nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 * precharge the start-up gate while down so that the core kicks at once on release
 xdsu su pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* ota output, 8 units
+* ota output, twice the core current
 xo1 iota nb vss vss sg13_lv_nmos w=2u l=2u
 xo2 iota nb vss vss sg13_lv_nmos w=2u l=2u
 xo3 iota nb vss vss sg13_lv_nmos w=2u l=2u
@@ -44,13 +50,19 @@ xo6 iota nb vss vss sg13_lv_nmos w=2u l=2u
 xo7 iota nb vss vss sg13_lv_nmos w=2u l=2u
 xo8 iota nb vss vss sg13_lv_nmos w=2u l=2u
 
-* buffer output, 2 units
+* buffer output, half the core current
 xb1 ibuf nb vss vss sg13_lv_nmos w=2u l=2u
 xb2 ibuf nb vss vss sg13_lv_nmos w=2u l=2u
 
-* dac output, 2 units
+* dac output, half the core current
 xd1 idac nb vss vss sg13_lv_nmos w=2u l=2u
 xd2 idac nb vss vss sg13_lv_nmos w=2u l=2u
+
+* iota bypass
+* The ota's tail and its sink legs filter the bias noise unequally above
+* 1 MHz, where its single-ended mirror no longer rejects the difference.
+* 5 pF on iota puts a pole near 3 MHz on every copy alike.
+xbyp iota vdd cap_cmim w=57.7u l=57.7u
 
 * wire loads
 cwnb nb vss 10f

@@ -1,14 +1,15 @@
 * vencol column
 
 .subckt column vdd vss col blind vref vclamp out code6 code5 code4 code3 code2 code1 code0
-+ pd_in rst_in clamp_in sel_in sel selb
++ pd_in rst_in clamp_in sel_in chop_in sel selb
 
 * bias and switch levels
 xbias vdd vss pd pdb iota ibuf idac bias
-xdrivers vdd vss pd_in rst_in clamp_in sel_in pd pdb rst rstb clamp sel selb drivers
+xdrivers vdd vss pd_in rst_in clamp_in sel_in chop_in pd pdb rst rstb clamp sel selb chop chopb drivers
 
 * integrator and clamp
-xcore vdd vss col vref vo cds vclamp rst rstb clamp iota pd pdb core
+* sense, the ota's inverting input, joins col here, outside the drawn core
+xcore vdd vss col col vref vo cds vclamp rst rstb clamp chop chopb iota pd pdb core
 
 * trim into the virtual ground
 xdac vdd vss col code0 code1 code2 code3 code4 code5 code6 idac pd pdb dac

@@ -1,6 +1,6 @@
 * switch gate drivers
 
-.subckt drivers vdd vss pd_in rst_in clamp_in sel_in pd pdb rst rstb clamp sel selb
+.subckt drivers vdd vss pd_in rst_in clamp_in sel_in chop_in pd pdb rst rstb clamp sel selb chop chopb
 
 * power-down pair, a few pF of switch gates each
 * pdb takes one extra small inverter, so the two edges land within a gate delay
@@ -24,6 +24,13 @@ xsel sel sel_inv vdd vss sg13g2_inv_2
 xselb_stage selb_pre sel_inv vdd vss sg13g2_inv_1
 xselb selb selb_pre vdd vss sg13g2_inv_2
 
+* chopper pair, eight switch gates a side in the ota
+* chopb takes one extra inverter, as pdb does, so the two edges land within a gate delay
+xchop_stage chop_inv chop_in vdd vss sg13g2_inv_2
+xchop chop chop_inv vdd vss sg13g2_inv_4
+xchopb_stage chopb_pre chop_inv vdd vss sg13g2_inv_2
+xchopb chopb chopb_pre vdd vss sg13g2_inv_4
+
 * wire loads
 cw_pd pd vss 10f
 cw_pdb pdb vss 10f
@@ -32,4 +39,6 @@ cw_rstb rstb vss 5f
 cw_clamp clamp vss 5f
 cw_sel sel vss 10f
 cw_selb selb vss 10f
+cw_chop chop vss 10f
+cw_chopb chopb vss 10f
 .ends drivers

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading before any circuit was designed. Each finding
 below names the case that failed, its severity, the change made to the plan and
-what now shows the case. A second set of cases, also found by reading, follows
-the first. A case marked pending has no bench that shows it yet, and stands in
+what now shows the case. The change to a chopped integrator was reviewed the
+same way, and three cases met while the first cut was used close the page. A
+case marked pending has no bench that shows it yet, and stands in
 ``signoff/pending``.
 
 Plan review
@@ -111,8 +112,14 @@ Plan review
      - reltol of 1e-5 in the ramp, substrate and column benches.
      - the halving run is pending
 
-Second review
--------------
+Review of the chopped integrator
+--------------------------------
+
+The first cut's readout noise (3.33 mV at tt and 10.6 mV at ff_hot) led to a
+chopped first stage in the OTA, a noise budget split by temperature, a trim DAC
+on its own reference and a CI budget counted in core-minutes. That change was
+reviewed by reading in the same way, against the specification, the revised
+plan and the first cut's files.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +131,96 @@ Second review
      - Fix
      - Covered by
    * - 15
+     - A B B A counted from the start of integration leaves tint 42 ending in
+       state B, with the last toggle on the edge where the clamp opens, so the
+       CDS compares a B level with an A reset level (about 5 mV at out). An odd
+       tint leaves an unpaired cycle, G Vos 100 ns / Cint at vo.
+     - serious
+     - chop is counted back from the end of integration, so every tint ends
+       in a whole A cycle and even tints balance; the odd-tint residue is
+       stated.
+     - rtl/vencol_seq.sv; tests/test_noise.py (pattern, tint 41 residue);
+       column reads at tint 40, 42 and 43 in sweeps/records.log
+   * - 16
+     - The white-noise budget did not fit the power row: the pair alone is
+       4.0 nV per root hertz at 1.6 mS and 85 C, the chopped sinks and the
+       switches add to it, and 1.6 mS at 85 C costs the column 294 to 325 uW.
+     - serious
+     - e_n counts every device and switch (4.4 nV at 85 C); the OTA bias
+       rises with temperature so that the power row, judged at 27 C, holds.
+     - noise bench at ff_hot; power bench at tt
+   * - 17
+     - At 85 C the finite-gain error is G Tint / (2 Cint A), so an A that
+       halves across the swing gives 122/A of INL, 1.22 % at A = 1e4.
+     - serious
+     - DC gain of 82 dB or more over vo = 0.25 to 0.65 V at ff_hot, unless
+       the ramp bench there shows the INL within half its limit.
+     - ramp bench at ff_hot; ota_gain at the crossings
+   * - 18
+     - The CI budget did not close: about 460 reads at 25 core-seconds, and
+       about 115 minutes on a 2-core machine.
+     - serious
+     - CI counted in core-minutes (180 at most), reads counted per bench and
+       corner, a three-read trim search, seven wake points, reads of one bench
+       side by side.
+     - the README's record of the last whole run
+   * - 19
+     - A reset resistor of a few kOhm leaves a lagging pole-zero pair just
+       below the crossing (about 17 degrees at 3 kOhm).
+     - minor
+     - 60 kOhm in series with the reset gate.
+     - ota_loop and core_loop in reset
+   * - 20
+     - The wake budget let col settle to 6 uV (2.9 mV at out at 85 C) and the
+       DAC to 0.05 % of full code (0.71 mV).
+     - minor
+     - col to 2 uV and the DAC to 0.02 % at full code.
+     - wake bench at ff_hot; dac bench (settle_us)
+   * - 21
+     - Chopper 1 moves the pair's gate capacitance between col and vref five
+       million times a second, a switched conductance whose noise (about
+       0.15 mV) was not counted.
+     - minor
+     - Its own term in the noise estimate: each toggle moves a kT/C charge
+       sample of each side's gate onto col.
+     - noise bench (chopper_gate_mv); tests/test_noise.py
+   * - 22
+     - The chopper residue did not scale with G, and the DAC's full-code noise
+       grew with an LSB bounded only at tt.
+     - minor
+     - The residue scales with G; the LSB is held within 25 % at every corner
+       and the DAC's noise at 0.17 nA rms.
+     - noise bench; dac bench (dac_lsb rows)
+   * - 23
+     - With the pair chopped, the zero-code read no longer carries the pair's
+       offset, so the reported input offset before trim means something
+       else.
+     - minor
+     - The datasheet states what remains in it: the row gates, the DAC at
+       code 0, the clamp's charge and the chopper's residue.
+     - trim bench (trim.vos_input_mv)
+   * - 24
+     - A dark read (tint 0) opened the reset and the clamp on the same edge,
+       so it was not the reset level alone.
+     - minor
+     - T1 keeps rst high when tint is 0.
+     - rtl/vencol_seq.sv; the sequencer bench, not built yet
+
+Cases found in use
+------------------
+
+These cases were met by running the first cut as a user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
      - At codes -63 and +63 with a +delta input, the DAC's 945 nA drives the
        OTA to a rail, so every wake reads the same clipped value and a slow DAC
        passes.
@@ -132,7 +229,7 @@ Second review
        trimmed onto the target by a first long read; any wake read outside
        +/-0.15 V fails.
      - wake bench; tests/test_post.py
-   * - 16
+   * - 26
      - Bolometers held at 20 kOhm at every corner hide the 85 C load: with a
        TCR of -0.02 per K the bolometer is 6.3 kOhm at 85 C and 51 kOhm at
        -20 C, so G and the OTA noise share triple at ff_hot.
@@ -141,7 +238,7 @@ Second review
        in every bench and in every folding. The OTA was rebudgeted to
        1e9 rad/s at every corner; the noise row stays open at ff_hot.
      - benches/include/fixture.inc; vencol/noise.py; ota_loop
-   * - 17
+   * - 27
      - The noise row judged codes 0 and 8 only, while the shared bias noise
        grows with code up to 63.
      - serious

@@ -12,6 +12,7 @@ module vencol_seq (
     output logic       rst,
     output logic       clamp,
     output logic       sel,
+    output logic       chop,
     output logic       valid,
     output logic       busy
 );
@@ -103,6 +104,7 @@ module vencol_seq (
       rst <= 1'b1;
       clamp <= 1'b0;
       sel <= 1'b0;
+      chop <= 1'b0;
       valid <= 1'b0;
       busy <= 1'b0;
     end else begin
@@ -110,9 +112,13 @@ module vencol_seq (
       count <= count_next;
       if (phase == Sleep && read) tint_held <= tint;
       pd <= (phase_next == Sleep);
-      rst <= !(phase_next == Integrate || phase_next == Hold);
+      // a dark read (tint 0) keeps the reset closed through hold
+      rst <= !(phase_next == Integrate || (phase_next == Hold && tint_held != 7'd0));
       clamp <= (phase_next == Wake || phase_next == Integrate);
       sel <= (phase_next == Wake && count_next < 8'(SelLead)) || (phase_next != Sleep && phase_next != Wake);
+      // chop runs A B B A counted back from the last integrate cycle, so every
+      // tint ends on a whole A cycle and no toggle meets the clamp opening
+      chop <= (phase_next == Integrate) && (count_next[1] ^ count_next[0]);
       valid <= (phase_next == Valid);
       busy <= (phase_next != Sleep);
     end

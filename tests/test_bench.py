@@ -1,11 +1,14 @@
 """Trim search and read decks of the column bench."""
 
 import re
+from pathlib import Path
 
 import pytest
 
 from vencol.bench import Column, walk_onto
 from vencol.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 class LinearColumn(Column):
@@ -26,29 +29,68 @@ class LinearColumn(Column):
         return out
 
 
-def test_trim_keeps_the_nearer_code_above(tmp_path):
+def test_trim_lands_from_a_start_inside_full_scale(tmp_path):
     # 0.1 V of offset at 22.6 mV a code: -4 leaves +9.6 mV, -5 leaves -13 mV
     column = LinearColumn(0.1, 0.0226, tmp_path)
     assert column.trim() == -4
     assert column.trim_out == pytest.approx(0.0096)
-    assert [r["code"] for r in column.records] == [0, -16, -5, -4]
+    assert [r["code"] for r in column.records] == [0, -4]
+    assert column.slope == pytest.approx(0.0226)
 
 
-def test_trim_keeps_the_nearer_code_below(tmp_path):
-    # -0.1 V: +4 leaves -9.6 mV, +5 leaves +13 mV
-    column = LinearColumn(-0.1, 0.0226, tmp_path)
-    assert column.trim() == 4
-    assert [r["code"] for r in column.records] == [0, 16, 4, 5]
+def test_trim_lands_below_zero_too(tmp_path):
+    # -0.13 V: +6 leaves +5.6 mV, +5 leaves -17 mV
+    column = LinearColumn(-0.13, 0.0226, tmp_path)
+    assert column.trim() == 6
+    assert len(column.records) <= 3
 
 
-def test_trim_stops_at_full_code(tmp_path):
-    column = LinearColumn(2.0, 0.0226, tmp_path)
-    assert column.trim() == -63
+class RecordedColumn(LinearColumn):
+    """Replays a model column's levels from a case file, one 'code level' pair a line."""
+
+    def __init__(self, name, tmp_path):
+        super().__init__(0.0, 0.0, tmp_path)
+        lines = (CASES / name).read_text().splitlines()
+        pairs = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+        self.table = {int(code): float(level) for code, level in pairs}
+
+    def level(self, code, dg):
+        return self.table[code]
+
+
+@pytest.mark.parametrize("name, code", [
+    ("trim_clipped_high.txt", -28), ("trim_clipped_low.txt", 30), ("trim_in_range.txt", 3)])
+def test_trim_lands_on_model_levels(tmp_path, name, code):
+    column = RecordedColumn(name, tmp_path)
+    assert column.trim() == code
+    assert abs(column.trim_out) <= 0.0113
+    assert len(column.records) <= 6
+
+
+def test_trim_fails_plainly_beyond_the_dac_range(tmp_path):
+    column = ClippedColumn(2.0, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match="beyond the DAC's range"):
+        column.trim()
+    assert column.records[-1]["code"] == -63
+    column = ClippedColumn(-2.0, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match="beyond the DAC's range"):
+        column.trim()
+    assert column.records[-1]["code"] == 63
+
+
+def test_trim_widens_while_clipped(tmp_path):
+    # 0.6 V of offset reads clipped at 0, -16 reads 0.24 V, -32 reads inside
+    column = ClippedColumn(0.6, 0.0226, tmp_path)
+    assert column.trim() == -27
+    assert [r["code"] for r in column.records][:3] == [0, -16, -32]
 
 
 def test_trim_fails_on_a_dac_of_the_wrong_sign(tmp_path):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="wrong way"):
         LinearColumn(0.1, -0.0226, tmp_path).trim()
+    # clipped reads cannot show the sign, so such a column fails at full code
+    with pytest.raises(MeasureError):
+        ClippedColumn(0.6, -0.0226, tmp_path).trim()
 
 
 def params_of(deck):

@@ -156,3 +156,19 @@ def test_parse_rejects_a_garbled_trim_line():
         parse_log("trim: code x out 1\n")
     records, trim = parse_log("trim: code 3 out 0.001\n")
     assert records == [] and trim["code"] == 3
+
+
+def test_wake_takes_the_settled_read_of_the_swept_pixel_step(tmp_path):
+    # a first settled read at another pixel step missed the target and is not the reference
+    lines = search_lines()
+    for code in (-63, 0, 63):
+        lines.append(record(0, code, 0.001, 0.12, twake=200))
+        lines.append(record(0, code, 0.002, 0.05, twake=200))
+        for step, twake in enumerate((5, 8, 10, 12, 15, 20, 30)):
+            lines.append(record(0, code, 0.002, 0.05 + (0.004 if step < 2 else 0.0002), twake=twake))
+    figures = post.wake_figures(write_log(tmp_path, renumber(lines)), 27.0)
+    # wakes 5 and 8 are out; 10 cycles is 1.0 us
+    assert figures["settle_us"] == pytest.approx(1.0)
+    missing = [line for line in renumber(lines) if not ("dg 0.002" in line and "twake 200" in line)]
+    with pytest.raises(MeasureError):
+        post.wake_figures(write_log(tmp_path, renumber(missing)), 27.0)

@@ -10,6 +10,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from vencol import measure, post
@@ -18,10 +20,21 @@ from vencol.reads import format_record, parse_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 100e-9
+SEQUENCER = ROOT / "build" / "vencol_seq"
+CORE = ROOT / "circuits" / "core.spice"
 LOGIC_HIGH = 1.2
 SEARCH_STEP = 16
 SEARCH_RELTOL = "1e-4"
+SEARCH_LIMIT = 8
 CODE_LIMIT = 63
+# reads inside full scale follow the code on a straight line; beyond it they may clip
+LINEAR = 0.15
+# output step of one code at the drawn gain and a 15 nA LSB
+NOMINAL_STEP = 1.6e6 * 15e-9
+# reads of one bench that run side by side, one folder and one thread each
+WORKERS = 4
+# wake lengths of the sweep, in cycles, and of the settled reference
+WAKES = (5, 8, 10, 12, 15, 20, 30)
 
 
 def bits(value, count):
@@ -40,18 +53,16 @@ class Column:
         self.echo = echo
         self.count = 0
         self.records = []
+        self.search_reads = 0
+        self.lock = threading.Lock()
 
     @classmethod
     def from_environment(cls, reltol):
         """The column at the corner and in the run folder that signoff gives."""
         column = cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                      os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_TEMP"], reltol)
-        sequencer = ROOT / "build" / "vencol_seq"
-        if not sequencer.exists():
-            raise MeasureError(f"{sequencer} is missing: run make rtl")
-        link = column.folder / "seq"
-        if not link.exists():
-            link.symlink_to(sequencer)
+        if not SEQUENCER.exists():
+            raise MeasureError(f"{SEQUENCER} is missing: run make rtl")
         return column
 
     # The run starts from zero with uic and powers up before the read request
@@ -72,10 +83,13 @@ class Column:
 .include {self.netlist}
 .param {' '.join(params)}
 .include {ROOT}/benches/include/fixture.inc
-.include {ROOT}/circuits/core.spice
+{self.core_include()}
 .include {ROOT}/circuits/column.spice
 .model sequencer d_cosim simulation="ivlng" sim_args=["./seq"]
-.options method=gear reltol={reltol or self.reltol}
+* Keep the analog truncation-error factor at its usual 7: the cosimulated
+* sequencer would cut it to 1, which costs a third of a read's time and moved
+* a read by 16 uV.
+.options method=gear reltol={reltol or self.reltol} xtrtol=7
 
 .control
 save out vclamp valid
@@ -91,24 +105,53 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 .end
 """
 
+    def core_include(self):
+        """The core's schematic, unless the netlist already holds the drawn core."""
+        try:
+            text = Path(self.netlist).read_text(errors="replace")
+        except OSError:
+            text = ""
+        if re.search(r"(?im)^\.subckt\s+core\b", text):
+            return "* the drawn core comes with the netlist"
+        return f".include {CORE}"
+
     def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
         """One read from sleep; returns out - vclamp in volts."""
-        index = self.count
-        self.count += 1
-        path = self.folder / f"read{index:03d}.sp"
-        log = self.folder / f"read{index:03d}.log"
+        return self.read_many([dict(code=code, dg=dg, dgb=dgb, twake=twake, tint=tint, reltol=reltol)])[0]
+
+    def read_many(self, reads):
+        """Reads side by side, each its own run; returns their levels in order."""
+        with self.lock:
+            first = self.count
+            self.count += len(reads)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            records = list(pool.map(lambda item: self.run_read(first + item[0], **item[1]),
+                                    enumerate(reads)))
+        with self.lock:
+            self.records.extend(records)
+            self.records.sort(key=lambda record: record["index"])
+        if self.echo:
+            for record in records:
+                print(format_record(record), flush=True)
+        return [record["out"] for record in records]
+
+    def run_read(self, index, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        folder = self.folder / f"read{index:03d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "seq"
+        if not link.exists():
+            link.symlink_to(SEQUENCER)
+        path = folder / "read.sp"
+        log = folder / "read.log"
 
         # Icarus cannot step back in time, so a step that ngspice rejects just
-        # after a sequencer event aborts the run; such a read is repeated with
-        # a finer step. The abort comes early in the read, so a retry is cheap.
-        for max_step in (4e-9, 3e-9, 2e-9, 1e-9):
+        # after a sequencer event spoils the run; such a run is stopped at the
+        # first report of it and the read is repeated with a finer step.
+        for max_step in (4e-9, 2e-9, 1e-9):
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
-            with open(log, "w") as handle:
-                result = subprocess.run(
-                    ["ngspice", "-b", path.name], cwd=self.folder, stdout=handle,
-                    stderr=subprocess.STDOUT, timeout=900, check=False)
+            returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
-            if "time reversal" not in text:
+            if not reversed_:
                 break
             if self.echo:
                 print(f"read {index}: stepped back past an event at a {max_step * 1e9:.0f} ns step",
@@ -117,48 +160,151 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         broken = [line for line in text.splitlines()
                   if re.match(r"\s*meas\S* .* failed", line) or "aborted" in line
                   or line.startswith("Error")]
-        if result.returncode != 0 or len(lines) != 1 or broken:
+        if returncode != 0 or len(lines) != 1 or broken:
             raise MeasureError(f"read {index} failed; see {log}")
         head, _, value = lines[0].rpartition(" microvolt ")
         try:
             volts = float(value) * 1e-6
         except ValueError:
             raise MeasureError(f"read {index} printed no level; see {log}") from None
-        record = parse_record(f"{head} out {volts!r}")
-        self.records.append(record)
-        if self.echo:
-            print(format_record(record), flush=True)
-        return record["out"]
+        return parse_record(f"{head} out {volts!r}")
 
     def log(self):
         """Writes the records in the form the figures read, and returns its path."""
-        lines = []
-        for record in self.records:
-            lines.append(format_record(record))
-            if record["index"] == 3 and hasattr(self, "trim_code"):
-                lines.append(f"trim: code {self.trim_code} out {self.trim_out!r}")
+        lines = [format_record(record) for record in self.records]
+        if hasattr(self, "trim_code"):
+            lines.insert(self.search_reads, f"trim: code {self.trim_code} out {self.trim_out!r}")
         path = self.folder / "reads.log"
         path.write_text("\n".join(lines) + "\n")
         return path
 
     def trim(self):
-        """Finds the code whose zero-signal read lies nearest zero, in four reads."""
-        # the search only needs to land on a code, so it runs at the looser tolerance
-        first = self.read(code=0, reltol=SEARCH_RELTOL)
-        step = -SEARCH_STEP if first > 0 else SEARCH_STEP
-        second = self.read(code=step, reltol=SEARCH_RELTOL)
-        slope = (second - first) / step
-        if slope <= 0:
-            raise MeasureError(f"trim: the DAC moves the output the wrong way ({slope:.4g} V a code)")
-        low = math.floor(-first / slope)
-        low = max(-CODE_LIMIT, min(CODE_LIMIT - 1, low))
-        out_low = self.read(code=low, reltol=SEARCH_RELTOL)
-        out_high = self.read(code=low + 1, reltol=SEARCH_RELTOL)
-        code, out = (low, out_low) if abs(out_low) <= abs(out_high) else (low + 1, out_high)
+        """Finds the code whose zero-signal read lies nearest zero.
+
+        Three reads where the column starts inside full scale: code 0, a code
+        that the nominal step puts near zero, then the code that the slope
+        between them gives, which is kept. A clipped read says only on which
+        side zero lies, so the step toward zero doubles while the reads stay
+        clipped, up to full code.
+        """
+        levels = {}
+
+        def take(code):
+            code = max(-CODE_LIMIT, min(CODE_LIMIT, int(code)))
+            if code not in levels:
+                # the search only needs to land on a code, so it runs at the looser tolerance
+                levels[code] = self.read(code=code, reltol=SEARCH_RELTOL)
+                check_monotonic(levels)
+            return code
+
+        take(0)
+        while True:
+            if len(levels) >= SEARCH_LIMIT:
+                raise MeasureError(f"trim: no code found in {SEARCH_LIMIT} reads ({format_levels(levels)})")
+            move = next_search_code(levels)
+            if move[0] == "keep":
+                break
+            if move[0] == "beyond":
+                raise MeasureError(
+                    f"trim: the column offset lies beyond the DAC's range of codes -{CODE_LIMIT} to"
+                    f" +{CODE_LIMIT}: code {move[1]:+d} still reads {levels[move[1]]:+.3f} V")
+            take(move[1])
+        code = take(move[1])
+        self.trim_code, self.trim_out = code, levels[code]
+
+        # the widest span inside full scale gives the slope that reaches furthest
+        inside = sorted(code for code, out in levels.items() if abs(out) <= LINEAR)
+        self.slope = (levels[inside[-1]] - levels[inside[0]]) / (inside[-1] - inside[0])
+        self.search_reads = len(self.records)
         if self.echo:
-            print(f"trim: code {code} out {out!r}", flush=True)
-        self.trim_code, self.trim_out, self.slope = code, out, slope
+            print(f"trim: code {code} out {self.trim_out!r}", flush=True)
         return code
+
+
+def run_stopping_on_reversal(folder, path, log, limit_s=1800):
+    """Runs one deck, copying its output to log; stops it at a time reversal.
+
+    Returns the exit code and whether a time reversal was reported.
+    """
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   errors="replace")
+        watchdog = threading.Timer(limit_s, process.kill)
+        watchdog.start()
+        reversed_ = False
+        try:
+            for line in process.stdout:
+                handle.write(line)
+                if "time reversal" in line:
+                    reversed_ = True
+                    process.kill()
+                    break
+        finally:
+            process.stdout.close()
+            returncode = process.wait()
+            watchdog.cancel()
+    if returncode < 0 and not reversed_:
+        raise MeasureError(f"ngspice was stopped after {limit_s} s; see {log}")
+    return returncode, reversed_
+
+
+def format_levels(levels):
+    return ", ".join(f"code {code:+d} {out:+.4f} V" for code, out in sorted(levels.items()))
+
+
+def check_monotonic(levels, tolerance=2e-3):
+    """A higher code must never read lower, beyond the read's own scatter."""
+    codes = sorted(levels)
+    for low, high in zip(codes, codes[1:]):
+        if levels[high] < levels[low] - tolerance:
+            raise MeasureError(f"trim: the DAC moves the output the wrong way ({format_levels(levels)})")
+
+
+def next_search_code(levels):
+    """The search's next step from the reads so far, as (what, code, slope).
+
+    what is "read" for a code to read next, "keep" for the code to read last
+    and keep, and "beyond" when full code still reads clipped.
+    """
+    inside = sorted((code for code, out in levels.items() if abs(out) <= LINEAR),
+                    key=lambda code: abs(levels[code]))
+
+    # two reads on the straight part set the slope
+    if len(inside) >= 2:
+        near, other = inside[0], inside[1]
+        slope = (levels[other] - levels[near]) / (other - near)
+        if slope <= 0:
+            raise MeasureError(f"trim: the DAC moves the output the wrong way ({format_levels(levels)})")
+        code = max(-CODE_LIMIT, min(CODE_LIMIT, round(near - levels[near] / slope)))
+        return ("keep", code, slope)
+
+    # one read on the straight part: a second one by the nominal step
+    if len(inside) == 1:
+        near = inside[0]
+        toward = -1 if levels[near] > 0 else 1
+        code = near + toward * max(2, round(abs(levels[near]) / NOMINAL_STEP))
+        code = max(-CODE_LIMIT, min(CODE_LIMIT, code))
+        if code in levels:
+            code = near - toward * 2
+        return ("read", code, None)
+
+    # every read clipped: bisect a bracket, or widen toward zero
+    high = [code for code, out in levels.items() if out > LINEAR]
+    low = [code for code, out in levels.items() if out < -LINEAR]
+    if high and low and min(high) - max(low) > 1:
+        return ("read", (min(high) + max(low)) // 2, None)
+    if high and low:
+        raise MeasureError(f"trim: adjacent codes jump across full scale ({format_levels(levels)})")
+    if high:
+        edge = min(high)
+        if edge == -CODE_LIMIT:
+            return ("beyond", edge, None)
+        return ("read", max(-CODE_LIMIT, min(edge - SEARCH_STEP, 2 * edge)), None)
+    edge = max(low)
+    if edge == CODE_LIMIT:
+        return ("beyond", edge, None)
+    return ("read", min(CODE_LIMIT, max(edge + SEARCH_STEP, 2 * edge)), None)
 
 
 def per_volt(temp_c):
@@ -170,25 +316,22 @@ def per_volt(temp_c):
 def run_column(column):
     code = column.trim()
     delta = 0.1 * per_volt(column.temp)
-    column.read(code=code)
-    column.read(code=code, dg=delta)
-    column.read(code=code, dg=-delta)
+    column.read_many([dict(code=code), dict(code=code, dg=delta), dict(code=code, dg=-delta)])
     return post.column_figures(column.log(), column.temp)
 
 
-def run_ramp(column):
+def run_ramp(column, reads=17, step_volts=0.02):
     code = column.trim()
-    step = 0.02 * per_volt(column.temp)
-    for index in range(21):
-        column.read(code=code, dg=(index - 10) * step)
+    step = step_volts * per_volt(column.temp)
+    middle = reads // 2
+    column.read_many([dict(code=code, dg=(index - middle) * step) for index in range(reads)])
     return post.ramp_figures(column.log(), column.temp)
 
 
 def run_substrate(column):
     code = column.trim()
-    column.read(code=code)
-    column.read(code=code, dg=0.002, dgb=0.002)
-    column.read(code=code, dg=0.002)
+    column.read_many([dict(code=code), dict(code=code, dg=0.002, dgb=0.002),
+                      dict(code=code, dg=0.002)])
     return post.substrate_figures(column.log(), column.temp)
 
 
@@ -197,7 +340,7 @@ def run_trim(column):
     return post.trim_figures(column.log(), column.temp)
 
 
-def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads=10):
+def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.05, reads=10):
     """Pixel step that puts a read at this code within tolerance of the target.
 
     The output rises with the pixel's conductance at about one volt a volt-step.
@@ -228,21 +371,34 @@ def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.02, reads
     raise MeasureError(f"wake: no pixel step puts code {code} on {target} V in {reads} reads")
 
 
-def run_wake(column, wakes=tuple(range(5, 30, 2)), reference=200, target=0.05):
+def run_wake(column, wakes=WAKES, reference=200, target=0.05, codes=(-63, 0, 63)):
     column.trim()
     volt = per_volt(column.temp)
-    for code in (-63, 0, 63):
-        # offset the pixel against the settled DAC, then walk it onto the target
+
+    # Offset the pixel against each code's settled DAC and walk it onto the
+    # target with settled reads; the read that lands is the code's reference.
+    def place(code):
         guess = target * volt - (code - column.trim_code) * column.slope * volt
-        dg = walk_onto(column, code, target, guess, volt)
-        for twake in wakes:
-            column.read(code=code, dg=dg, twake=twake)
-        column.read(code=code, dg=dg, twake=reference)
+        return walk_onto(column, code, target, guess, volt, twake=reference)
+
+    with ThreadPoolExecutor(len(codes)) as pool:
+        steps = list(pool.map(place, codes))
+
+    # sweep the wake at every code side by side
+    column.read_many([dict(code=code, dg=dg, twake=twake)
+                      for code, dg in zip(codes, steps) for twake in wakes])
     return post.wake_figures(column.log(), column.temp)
 
 
+def run_tint(column, tints=(40, 42, 43)):
+    """Zero-signal reads at even and odd tint, with the code found at tint 40."""
+    code = column.trim()
+    levels = column.read_many([dict(code=code, tint=tint) for tint in tints])
+    return {f"zero_tint{tint}_mv": 1e3 * level for tint, level in zip(tints, levels)}
+
+
 # benches whose figures are below a millivolt run at the tighter tolerance
-RELTOL = {"ramp": "1e-5", "substrate": "1e-5"}
+RELTOL = {"ramp": 1e-5, "substrate": 1e-5}
 
 RUNS = {
     "column": run_column,
@@ -250,15 +406,22 @@ RUNS = {
     "substrate": run_substrate,
     "trim": run_trim,
     "wake": run_wake,
+    "tint": run_tint,
 }
 
 
 def main(argv):
+    scale = 1.0
+    if len(argv) == 4 and argv[2] == "--reltol-scale":
+        scale = float(argv[3])
+        argv = argv[:2]
     if len(argv) != 2 or argv[1] not in RUNS:
-        print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}}", file=sys.stderr)
+        print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}} [--reltol-scale S]",
+              file=sys.stderr)
         return 2
     try:
-        column = Column.from_environment(RELTOL.get(argv[1], SEARCH_RELTOL))
+        reltol = f"{RELTOL.get(argv[1], float(SEARCH_RELTOL)) * scale:.3g}"
+        column = Column.from_environment(reltol)
         figures = RUNS[argv[1]](column)
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

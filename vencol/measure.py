@@ -95,26 +95,68 @@ def settle_time(wakes, reads, reference, tolerance=1e-3):
     return float(wake[index])
 
 
-def folded_integrator_rms(freq, density, weight, tint):
+def chop_signs(tint_cycles):
+    """Chop sign of each integrate cycle, +1 in state A and -1 in B.
+
+    The pattern A B B A is counted back from the last cycle: cycle i is in B
+    where (tint - 1 - i) mod 4 is 1 or 2.
+    """
+    if tint_cycles < 1:
+        raise MeasureError("chop: tint must be one cycle or more")
+    back = (tint_cycles - 1 - np.arange(tint_cycles)) % 4
+    return np.where((back == 1) | (back == 2), -1.0, 1.0)
+
+
+def window_power(freq, signs, cycle):
+    """|W(f)|^2 of a read's weighting: one cycle's box of each sign in turn."""
+    f = np.asarray(freq, dtype=float)
+    box = cycle * np.sinc(f * cycle)
+
+    # sum the signed, shifted boxes as a polynomial in one cycle's delay
+    delay = np.exp(-2j * np.pi * f * cycle)
+    total = np.zeros_like(delay)
+    for sign in np.asarray(signs, dtype=float)[::-1]:
+        total = total * delay + sign
+    return (box * np.abs(total)) ** 2
+
+
+def folded_integrator_rms(freq, density, weight, tint, signs=None, cycle=None):
     """rms of a noise density after integration over tint, times a weight.
 
-    density is one-sided (units per root hertz); the integrator's window
-    transfer is tint * sinc(f tint).
+    density is one-sided (units per root hertz). With signs, the read's
+    weighting is a chopped one, one sign a cycle; without, it is uniform.
+    The density is interpolated on its log scale onto a grid fine enough
+    for the window's lobes, from its lowest frequency to its highest.
     """
     f = _finite(freq, "noise frequencies")
     s = _finite(density, "noise density")
     if f.shape != s.shape or f.size < 2:
         raise MeasureError("noise: frequency and density differ in length")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("noise: frequencies are not increasing")
-    # Average the window's lobes where the grid cannot follow them.
-    phase = f * tint
-    window_squared = np.where(
-        phase < 4.0,
-        (tint * np.sinc(phase)) ** 2,
-        tint ** 2 / (2.0 * (np.pi * np.maximum(phase, 1e-30)) ** 2))
-    integrand = (s * weight) ** 2 * window_squared
-    return math.sqrt(float(np.trapezoid(integrand, f)))
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("noise: frequencies are not positive and increasing")
+    if signs is None:
+        cycle = tint
+        signs = np.ones(1)
+    elif cycle is None or abs(len(signs) * cycle - tint) > 1e-3 * tint:
+        raise MeasureError("noise: the chop signs do not fill tint")
+
+    # grid: log below a tenth of 1/tint, then a fortieth of 1/tint a step
+    split = min(max(0.1 / tint, f[0]), f[-1])
+    low = np.geomspace(f[0], split, 2000)
+    high = np.arange(split, f[-1], 1.0 / (40.0 * tint))[1:]
+    grid = np.concatenate([low, high, [f[-1]]]) if high.size else low
+    positive = np.all(s > 0)
+    if positive:
+        fine = np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
+    else:
+        fine = np.interp(grid, f, s)
+    integrand = (fine * weight) ** 2 * window_power(grid, signs, cycle)
+    return math.sqrt(float(np.trapezoid(integrand, grid)))
+
+
+def chopped_offset_to_out(offset, weight, signs, cycle):
+    """Output of a constant input under a chopped read: what its unpaired cycles leave."""
+    return weight * offset * cycle * float(np.sum(signs))
 
 
 def otavoltage_to_out_rms(freq, density, conductance, cint, transfer, tint):

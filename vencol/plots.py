@@ -21,8 +21,8 @@ SPEC = Path("build/signoff/vencol/spec")
 
 
 def bench_records(bench, corner, spec=SPEC):
-    records, _ = read_log(Path(spec) / bench / corner / "reads.log")
-    return records[post.SEARCH_READS:]
+    records, trim = read_log(Path(spec) / bench / corner / "reads.log")
+    return records[trim["after"]:]
 
 
 def plot_ramp(path, spec=SPEC):

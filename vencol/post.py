@@ -12,7 +12,8 @@ CC = 1e-12
 CH = 0.25e-12
 CINT = 2e-12
 PIXEL_BIAS = 0.3
-SEARCH_READS = 4
+# a search that lands at once reads code 0 and one more
+SEARCH_READS = 2
 
 
 def corner_temp():
@@ -29,9 +30,9 @@ def pixel_conductance(temp_c):
 def bench_reads(log, search=True):
     records, trim = read_log(log)
     if search:
-        if trim is None or len(records) < SEARCH_READS:
+        if trim is None or trim["after"] < SEARCH_READS:
             raise MeasureError("the trim search did not finish")
-        records = records[SEARCH_READS:]
+        records = records[trim["after"]:]
     if not records:
         raise MeasureError("no bench reads after the trim search")
     return records, trim
@@ -49,7 +50,7 @@ def column_figures(log, temp_c):
     current_minus = PIXEL_BIAS * conductance * minus[0]["dg"]
     ideal = measure.ideal_gain_v_per_a(TINT, CC, CH, CINT)
     # the zero row repeats the kept code of the search in a new run
-    searched = [r for r in read_log(log)[0][:SEARCH_READS] if r["code"] == trim["code"]]
+    searched = [r for r in read_log(log)[0][:trim["after"]] if r["code"] == trim["code"]]
     if not searched:
         raise MeasureError("column: the kept code was not read in the search")
     return {
@@ -97,7 +98,7 @@ def substrate_figures(log, temp_c):
 
 def trim_figures(log, temp_c):
     all_records, trim = read_log(log)
-    if trim is None or len(all_records) < SEARCH_READS:
+    if trim is None or trim["after"] < SEARCH_READS:
         raise MeasureError("trim: the search did not finish")
     untrimmed = all_records[0]
     if untrimmed["code"] != 0:
@@ -113,17 +114,19 @@ def trim_figures(log, temp_c):
 
 def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=range(5, 31)):
     records, _ = bench_reads(log)
-    # reads at other wake lengths only walked the pixel onto its target
-    judged = [r for r in records if r["twake"] == reference_cycles or r["twake"] in sweep_cycles]
     worst = 0.0
-    codes = sorted({r["code"] for r in judged})
+    sweeps = [r for r in records if r["twake"] in sweep_cycles]
+    codes = sorted({r["code"] for r in sweeps})
     if len(codes) < 3:
-        raise MeasureError(f"wake: reads at {len(codes)} codes, 3 expected")
+        raise MeasureError(f"wake: sweeps at {len(codes)} codes, 3 expected")
     for code in codes:
-        group = [r for r in judged if r["code"] == code]
-        reference = [r for r in group if r["twake"] == reference_cycles]
-        sweep = [r for r in group if r["twake"] != reference_cycles]
-        if len(reference) != 1 or len(sweep) < 2:
+        sweep = [r for r in sweeps if r["code"] == code]
+        steps = {r["dg"] for r in sweep}
+        # the reference is the settled read of the same pixel step; other
+        # settled reads only walked the pixel onto its target
+        reference = [r for r in records if r["code"] == code and r["twake"] == reference_cycles
+                     and r["dg"] in steps]
+        if len(steps) != 1 or len(reference) != 1 or len(sweep) < 2:
             raise MeasureError(f"wake: code {code:.0f} lacks its reference or sweep")
 
         # A clipped reference would hide a slow DAC; an early read may leave

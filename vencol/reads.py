@@ -46,6 +46,8 @@ def parse_log(text):
             if not match:
                 raise MeasureError(f"garbled trim record: {line!r}")
             trim = {key: _number(value, line) for key, value in match.groupdict().items()}
+            # the search's reads are the ones before its result
+            trim["after"] = len(records)
     indices = [record["index"] for record in records]
     if indices != list(range(len(records))):
         raise MeasureError(f"read records out of order or missing: {indices}")

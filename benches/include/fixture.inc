@@ -38,7 +38,7 @@ ccol col 0 0.6p
 
 * column under test with its loads; the next stage also ties out to vclamp through 10 MOhm
 xcolumn vdd 0 col blind vref vclamp out code6 code5 code4 code3 code2 code1 code0
-+ pd_seq rst_seq clamp_seq sel_seq sel_gate selb_gate column
++ pd_seq rst_seq clamp_seq sel_seq chop_seq sel_gate selb_gate column
 cvo xcolumn.vo 0 2p
 cout out 0 5p
 rout out vclamp_src 10meg
@@ -84,10 +84,10 @@ aadc [rstn read ti6 ti5 ti4 ti3 ti2 ti1 ti0 tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0]
 + [drstn dread dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtw7 dtw6 dtw5 dtw4 dtw3 dtw2 dtw1 dtw0] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6
 asequencer [dclk drstn dread dti6 dti5 dti4 dti3 dti2 dti1 dti0 dtw7 dtw6 dtw5 dtw4 dtw3 dtw2 dtw1 dtw0]
-+ [dpd drst dclamp dsel dvalid dbusy] sequencer
++ [dpd drst dclamp dsel dchop dvalid dbusy] sequencer
 adac_high [dpd drst] [pd_seq rst_seq] to_analog_high
 .model to_analog_high dac_bridge out_low=0 out_high=1.2 out_undef=1.2 t_rise=1n t_fall=1n
-adac_low [dclamp dsel dvalid dbusy] [clamp_seq sel_seq valid busy] to_analog_low
+adac_low [dclamp dsel dchop dvalid dbusy] [clamp_seq sel_seq chop_seq valid busy] to_analog_low
 .model to_analog_low dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=1n t_fall=1n
 
 * 10 MHz clock, rising at 350 ns and every 100 ns after

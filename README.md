@@ -55,55 +55,62 @@ doc/datasheet.md gives the operating conditions, the main curves and what change
 | vclamp | analog in | 0.33 V clamp level |
 | out | analog out | buffered CDS output |
 | code6..code0 | digital in | trim code, sign-magnitude; code6 = 1 draws current out of col |
-| pd_in, rst_in, clamp_in, sel_in | digital in | sequencer outputs |
+| pd_in, rst_in, clamp_in, sel_in, chop_in | digital in | sequencer outputs |
 | sel, selb | digital out | row gate drive for the selected pixel |
 
-The sequencer (rtl/vencol_seq.sv) has the ports clk, rst_n, read, tint[6:0] and twake[7:0] in, and pd, rst, clamp, sel, valid and busy out. A read takes twake + tint + 17 cycles of the 10 MHz clock.
+The sequencer (rtl/vencol_seq.sv) has the ports clk, rst_n, read, tint[6:0] and twake[7:0] in, and pd, rst, clamp, sel, chop, valid and busy out. A read takes twake + tint + 17 cycles of the 10 MHz clock.
 
-| phase | cycles | pd | rst | clamp | sel | valid |
-|---|---|---|---|---|---|---|
-| sleep | until read | 1 | 1 | 0 | 0 | 0 |
-| wake | twake (at least 5) | 0 | 1 | 1 | 1 in the last 5 | 0 |
-| integrate | tint | 0 | 0 | 1 | 1 | 0 |
-| hold | 1 | 0 | 0 | 0 | 1 | 0 |
-| transfer | 10 | 0 | 1 | 0 | 1 | 0 |
-| valid | 5 | 0 | 1 | 0 | 1 | 1 |
-| end | 1 | 0 | 1 | 0 | 1 | 0 |
+| phase | cycles | pd | rst | clamp | sel | chop | valid |
+|---|---|---|---|---|---|---|---|
+| sleep | until read | 1 | 1 | 0 | 0 | 0 | 0 |
+| wake | twake (at least 5) | 0 | 1 | 1 | 1 in the last 5 | 0 | 0 |
+| integrate | tint | 0 | 0 | 1 | 1 | 0 1 1 0 in each group of four | 0 |
+| hold | 1 | 0 | 0 (1 when tint is 0) | 0 | 1 | 0 | 0 |
+| transfer | 10 | 0 | 1 | 0 | 1 | 0 | 0 |
+| valid | 5 | 0 | 1 | 0 | 1 | 0 | 1 |
+| end | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+
+chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and the two levels that the CDS compares are taken in state A. An even tint spends equal time in A and B; an odd tint leaves one unpaired A cycle, which the trim code found at that tint removes.
 
 ## Running it
 
-The project needs `signoff`, the machine's sign-off tool (`signoff help`), together with ngspice, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the machine's sign-off tool (`signoff help`), together with ngspice, Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
 
 On a fresh machine, this reads three pixels (zero, +delta and -delta) with the whole column and its sequencer at typical, after a trim search, and prints each read:
 
     make read
 
-This builds everything, runs the measurement tests and signs off every row at every corner; `.ci/run` calls it:
+This builds everything (the sequencer, the core's layout and its extraction), runs the measurement tests and signs off every configuration in signoff/ at every corner; `.ci/run` calls it:
 
     make check
 
-`make check` takes about 40 minutes on 8 cores, most of it in the ramp and wake sweeps, since each read is its own ngspice run of about 25 s. While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install).
+While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, `make layout` draws the core into build/gds/core.gds, `make extract` extracts it, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install). Two longer runs are kept out of CI and their results are committed: `make crossings` runs each block's shortest bench at the crossings of the ranges into sweeps/crossings.md, and `make records` reads the column at tint 40, 42 and 43 and runs the ramp and substrate benches at half their tolerance into sweeps/records.log.
 
 ## How the benches read the column
 
-Every read is its own ngspice transient from sleep, driven by vencol/bench.py, because the pixel starts each read at substrate temperature and Icarus under d_cosim runs once a process. All reads of a bench share the header that signoff writes, with its seed, so a trim search and the reads after it keep one mismatch sample. Each bench that reads the column first finds its own trim code in four reads (code 0, a second code for the slope, then the two codes around zero, keeping the nearer). The 10 MHz clock is a digital source that reaches only the sequencer; every other control input has 1 ns edges, and the sequencer's outputs reach the switches through kit cells.
+Every read is its own ngspice transient from sleep, driven by vencol/bench.py, because the pixel starts each read at substrate temperature and Icarus under d_cosim runs once a process. All reads of a bench share the header that signoff writes, with its seed, so a trim search and the reads after it keep one mismatch sample. Reads that do not depend on each other run side by side, four at a time, each in its own folder on one thread. The 10 MHz clock is a digital source that reaches only the sequencer; every other control input has 1 ns edges, and the sequencer's outputs reach the switches through kit cells. The drawn core enters every bench as its extraction, with each transistor's fingers merged back into one device (vencol/merge.py), which cuts the core from 315 devices to 35.
 
-| bench | what it runs | figure |
-|---|---|---|
-| column | trim, then a zero, a +delta and a -delta row (about +/-0.1 V) | column.gain_error_pct against Tint Cc / ((Cc + Ch) Cint) |
-| ramp | trim, then 21 rows in equal conductance steps past +/-0.15 V | ramp.inl_pct over the reads within full scale |
-| substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | substrate.rejection_db |
-| trim | the trim search at zero signal, 30 mismatch samples | trim.offset_mv, trim.vos_input_mv |
-| wake | twake 5 to 29 cycles and 200 cycles at codes -63, 0 and +63, the pixel offset against each code | wake.settle_us |
-| power | one read, then sleep | power.active_uw, power.pd_ua |
-| noise | .noise of the OTA at three output levels, of the DAC with its bias at codes 0, 8, +63 and -63, of the buffer, folded by the read | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
-| ota_loop | loop gain integrating and in reset | ota_loop.pm_deg at the upper crossing |
-| buffer_loop | loop gain at unity into 5 pF | buffer_loop.pm_deg |
-| bias_start | pd release and supply ramps of 1 us and 1 ms | bias_start.start_ratio |
+Each bench that reads the column first finds its own trim code. From the read at code 0, a second code is placed by the nominal step of 24 mV a code, and the slope between the two gives the code that is read last and kept: three reads, or two when the slope lands on a code already read. A read outside +/-0.15 V may be clipped, so while the reads stay clipped the step toward zero doubles (16, 32 and 63 codes), a bracket of clipped reads is halved, and a column whose full code still reads clipped fails with the DAC's range named.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so.
+| bench | what it runs | reads a corner | figure |
+|---|---|---|---|
+| column | trim, then a zero, a +delta and a -delta row (about +/-0.1 V) | 6 | column.gain_error_pct against Tint Cc / ((Cc + Ch) Cint) |
+| ramp | trim, then 17 rows in steps of 20 mV past +/-0.15 V | 20 | ramp.inl_pct over the reads within full scale |
+| substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 6 | substrate.rejection_db |
+| trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
+| wake | at codes -63, 0 and +63, a settled read (20 us wake) that places the pixel at +50 mV, then wakes of 5, 8, 10, 12, 15, 20 and 30 cycles | 27 to 30 | wake.settle_us |
+| power | one read, then sleep | 1 | power.active_uw, power.pd_ua |
+| noise | .noise of the OTA at three output levels in each chop state, split before and after chopper 2, of the DAC at codes 0, 8, +63 and -63, of the buffer; folded by the read, with the chop sign for the chopped terms | | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
+| dac | DC currents at codes 0, +/-1 and +/-63 after a wake, and its noise at full code | | dac.lsb_na, dac.sign_match_pct, dac.step_p1_lsb, dac.step_m1_lsb |
+| ota_loop | the core's loop gain integrating and in reset, in both chop states, its choppers driven through the column's drivers | | ota_loop.pm_deg at the upper crossing |
+| buffer_loop | loop gain at unity into 5 pF | | buffer_loop.pm_deg |
+| bias_start | pd release and supply ramps of 1 us and 1 ms | | bias_start.start_ratio |
+| core_loop | the drawn core alone, the same four loops (signoff/vencol_core.toml) | | core_loop.pm_deg |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so. The folding integrates each density against the read's window: uniform over the integration for the terms after chopper 2, and signed cycle by cycle by the chop pattern for the terms before it, so an offset or a flicker density ahead of chopper 2 folds to nearly nothing at an even tint. Chopper 1 also moves the pair's gate capacitance between col and vref at every toggle; its kT/C charge is a term of its own.
 
 ## Documents
 
 - doc/design_review.rst: the cases that the plan was reviewed against, with their fixes and the benches that show them.
 - doc/failures.md: each design failure met, with its cause and fix.
+- doc/datasheet.md: the user's guide, with the main curves and the layout.

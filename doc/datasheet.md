@@ -1,8 +1,8 @@
 # vencol datasheet
 
-vencol is one readout column for a 32-row array of 20 kOhm vanadium-oxide microbolometers, on IHP SG13G2 with sg13_lv devices at 1.2 V. The selected pixel and a blind bolometer are biased at +0.3 V and -0.3 V about a 0.45 V virtual ground, so only their difference current is integrated: a common change of both bolometers, such as a drift of the substrate temperature, cancels. A CTIA integrates the difference on 2 pF for 4 us, a 7-bit trim DAC cancels the column offset, a clamp-type CDS takes the integrated step, and a unity-gain buffer drives 5 pF. The column powers down between reads.
+vencol is one readout column for a 32-row array of 20 kOhm vanadium-oxide microbolometers, on IHP SG13G2 with sg13_lv devices at 1.2 V. The selected pixel and a blind bolometer are biased at +0.3 V and -0.3 V about a 0.45 V virtual ground, so only their difference current is integrated: a common change of both bolometers, such as a drift of the substrate temperature, cancels. A CTIA integrates the difference on 2 pF for 4 us, a 7-bit trim DAC cancels the column offset, a clamp-type CDS takes the integrated step, and a unity-gain buffer drives 5 pF. The first stage of the CTIA's amplifier is chopped at 2.5 MHz, so its offset and flicker noise, which the bolometers' conductance multiplies at the output, move out of the read's band. The column powers down between reads.
 
-Every figure here comes from the schematic with estimated wire loads (no layout is drawn yet) and names its bench and corner. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C (51 kOhm at -20 C, 6.3 kOhm at 85 C).
+The integrator core (the OTA with its choppers, Cint, the reset switch and its resistor, the ballast, Cc and the clamp switch) is drawn; the other blocks are schematics with estimated wire loads. Every figure here names its bench and corner, and whether the core was its extraction or its schematic. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C (51 kOhm at -20 C, 6.3 kOhm at 85 C).
 
 ## Operating conditions
 
@@ -44,5 +44,13 @@ The column follows the readout of *Low-noise readout circuit of VO2-based uncool
 | 7-bit trim DAC at the virtual ground | at 1.5 mV per nA an offset of 100 nA would leave the range, so each column trims its own |
 | amplifier buffer in place of source followers | a follower's threshold drop does not fit in 1.2 V; the buffer drives 5 pF at unity gain |
 | 8 pF of ballast on the virtual ground | it lowers the integrating feedback factor so that a 1e9 rad/s OTA keeps 60 degrees of margin |
+| chopped first stage in the OTA | a voltage held at the virtual ground reaches the output multiplied by the bolometers' conductance, 150 times at 27 C and 478 times at 85 C, so the amplifier's offset and flicker would dominate the readout noise |
+| trim DAC on a reference of its own | its current noise reaches the output at 1.5 mV per nA at every code, so its mirrors run in strong inversion from a quiet reference rather than from the bias core |
+
+## Layout
+
+![The drawn core, 96.4 um by 267 um (layout/core.py)](core_layout.png)
+
+The input pair is drawn in four halves in common-centroid order with dummies at the row ends, the two halves of each chopper are mirrored about the pair's axis, and Cint, Cc and the ballast are arrays of 18.25 um unit capacitors.
 
 The table of results by corner is in the README.
