@@ -43,7 +43,7 @@ def plot_ramp(path, spec=SPEC):
     residual.set_xlabel("difference current (nA)")
     residual.set_ylabel("deviation from fit (mV)")
     residual.grid(True)
-    figure.suptitle("CDS transfer, ramp bench, schematic")
+    figure.suptitle("CDS transfer, ramp bench, extracted core")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -59,7 +59,7 @@ def plot_wake(path, spec=SPEC, corner="tt"):
     axis.axhspan(-1, 1, color="0.9")
     axis.set_xlabel("wake (us)")
     axis.set_ylabel("read - settled read (mV)")
-    axis.set_title(f"wake bench, {corner}, schematic")
+    axis.set_title(f"wake bench, {corner}, extracted core")
     axis.legend()
     axis.grid(True)
     figure.tight_layout()

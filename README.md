@@ -18,29 +18,35 @@ The CDS output is out - vclamp = k Q / Cint with k = Cc / (Cc + Ch + Cp), about 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads, and names its bench and corner. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C, so they are 51 kOhm at -20 C and 6.3 kOhm at 85 C. `signoff run signoff/vencol.toml` writes the whole table to build/signoff/vencol/spec/table.md.
+The integrator core (the OTA with its choppers, Cint, the reset switch and resistor, the ballast, Cc and the clamp switch) is drawn, and every column bench simulates its extraction; the other blocks are schematics with estimated wire loads. The noise bench takes the OTA's schematic, whose devices it names. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C, so they are 51 kOhm at -20 C and 6.3 kOhm at 85 C. `signoff run signoff/vencol.toml` writes the whole table to build/signoff/vencol/spec/table.md.
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -8.85 | -14.6 | -9.34 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0075 | 0.0113 | 0.0388 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 65.5 | 72.5 | 56.2 | met |
-| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -12.4 to +13.4 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -1.95 to +2.41 | | | reported |
-| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 3.33 | 1.41 | 10.6 | open |
-| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 4.90 | 3.13 | 11.5 | open |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.3 | 1.5 | 1.1 | met; stretch missed |
-| active power | power.active_uw | 250 or less at tt | 221 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 3.09 | stretch, missed |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | 61.7 | 62.3 | 64.2 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.35 | -21.3 | -6.51 | open at ss_cold |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0106 | 0.425 | 0.0256 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 64.8 | 58.3 | 67.6 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -9.26 to +10.3 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.339 to +0.051 | | | reported |
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.639 | 0.559 | 1.24 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.639 | 0.559 | 1.24 | open at ff_hot |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 3.0 | none: 3 us still outside 1 mV | 2.0 | open at tt and ss_cold |
+| active power | power.active_uw | 250 or less at tt | 209 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.18 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.5 | 64.9 | 78.4 | met |
 | buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
 | bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
+| trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
+| trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | 0.09 | 0.65 | -1.16 | met |
+| trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 69.9 | 64.2 | 77.8 | met, with DRC and LVS clean |
 | model agreement | model.agree_mv | 2 or less | | | | not built |
 | sequencer bench, reset test, flow | seq_bench, seq_flow | | | | | not built |
 
-The figures come from one `signoff run signoff/vencol.toml`, as CI runs it. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
+The figures come from one run of `.ci/run` on a clean clone, which ran `signoff run` on both configurations. Every figure but the noise is on the extracted core; the dac, buffer and bias rows are on their schematics. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch. The input offset before trim fell from -1.95 to +2.41 mV (mean -/+ 3 sigma) in the unchopped first cut to -0.34 to +0.05 mV, because the chopper takes the pair's offset out of the zero-code read.
 
-Rows marked open stand in signoff/pending with their reason.
+That run took 49.4 minutes on 8 cores and 297 core-minutes (user and system time), over the 180 core-minutes that a 2-core machine allows, because at ss_cold most reads step back past a sequencer event and run again at a 1 ns step (signoff/pending).
+
+Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met), and sweeps/records.log the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch) and the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt).
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 

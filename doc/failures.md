@@ -22,6 +22,8 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **The wake bench failed at ss_cold on a read it should not judge.** At code +63 the 0.5 us wake read 0.18 V, outside full scale, because the DAC had not settled, and the bench failed every read outside full scale. Fix: the settled (20 us) read at each code must lie inside full scale, since a clipped reference is what would hide a slow DAC; an early read may leave full scale, and is judged unsettled like any other far from the reference.
 
+**At ss_cold most reads of the column on the extracted core stepped back past a sequencer event.** The reports came at a clock edge about 50 ns after a chop toggle, while col still rang, at a 4 ns and a 2 ns maximum step; every such read ran again at 1 ns, about four times as long. Fix, in part: a run is now stopped at the first report of a time reversal, so a failed attempt costs only the time up to it, and the steps tried are 4, 2 and 1 ns. A clock with its falling edge moved (duty 0.05 and 0.95) still stepped back. Not fixed: see signoff/pending.
+
 **A read took 46 s once the chopper's driver switched, against 32 s without it.** The cosimulated sequencer makes ngspice cut its truncation-error factor (trtol) from 7 to 1 for every analog node, so each of the 20 chop toggles in a read left a long run of small steps. Fix: the read decks set xtrtol=7, which keeps the usual factor; a read at tt took 35 s and moved by 16 uV. A larger maximum step (8 or 10 ns) failed with "timestep too small" at the start of the read, and reltol 3e-4 saved only 3 s, so neither was kept.
 
 **The trim search stopped with "the DAC moves the output the wrong way" on a column whose zero read was clipped.** Its second read, 16 codes away, was still clipped, so the slope between the two reads was wrong. Fix: a clipped read only tells on which side zero lies, so the step toward zero doubles (16, 32, 63 codes) while the reads stay clipped, a bracket of clipped reads is halved, and the slope comes from two reads inside full scale; a column whose full code still reads clipped fails with the DAC's range named. A start inside full scale now takes three reads, the second placed by the nominal step of 24 mV a code.
@@ -51,6 +53,10 @@ Each entry is a failure met while the column was designed, with its cause and th
 **Chop toggles kick the compensation node.** It sits after chopper 2, where the two fold nodes differ by about 7 mV. col shows a spike of 2 to 5 mV under 1 ns wide and a ring that is within 10 uV after 57 to 71 ns, against a plan of a few ns. Not fixed: the charge it moves is the same at every toggle, so it is an offset that the trim removes, and the ring ends well inside a 100 ns cycle.
 
 **The white-noise target of 4.4 nV per root hertz at 85 C is out of reach for the PMOS pair.** The kit's sg13_lv PMOS model has a thermal-noise factor of 1.85, against 1.0 for NMOS, so a pair at 2 mS gives about 5 nV and the chopped terms measure 5.65 nV at ff_hot. Not fixed: see signoff/pending.
+
+**The function row at ss, 85 C and 1.14 V reads -29.4 % (column bench, extracted core), against 20 %.** The first cut read -31.3 % there. The simple estimate, G/(wu Cint) with wu of 1.07e9 rad/s and G of 3.2e-4 S, gives about -15 % with the CDS parasitics, and the same bench at tt and 85 C reads -18 %, so about half of the loss at slow transistors is not explained by the OTA's bandwidth; the settling of col after each chop toggle, slowest at ss, is the next suspect. Not fixed: see signoff/pending.
+
+**The column woke in 3.0 us at tt (wake bench, extracted core), against 2 us and 1.3 us in the first cut.** At code 0 the read overshoots by 200 mV at a 0.8 us wake and is still 10 mV off the settled read at 2 us. The likely cause is the 5 pF bypass from iota to vdd, added against the bias chain's noise: it is discharged in power-down and charged at wake by the bias current, 2 uA at ss_cold, and the bias block's supply current took 1.21 us to settle to 0.1 % at ss_cold with it, against 0.50 us with 1 pF (a bias-only transient). The slow bias also leaves the OTA slow during the reads at a 2 us wake, the likely cause of the function row's -21.3 % at ss_cold. A 1 pF bypass keeps the noise estimate at 0.84 mV at tt (noise bench). Not fixed: see signoff/pending.
 
 ## Drawn core
 
