@@ -44,7 +44,7 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 
 The figures come from one run of `.ci/run` on a clean clone, which ran `signoff run` on both configurations. Every figure but the noise is on the extracted core; the dac, buffer and bias rows are on their schematics. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch. The input offset before trim fell from -1.95 to +2.41 mV (mean -/+ 3 sigma) in the unchopped first cut to -0.34 to +0.05 mV, because the chopper takes the pair's offset out of the zero-code read.
 
-That run took 49.4 minutes on 8 cores and 297 core-minutes (user and system time), and a second clean-clone run of the same code, with this list of open rows, took 43.7 minutes and 306 core-minutes and ended SIGNOFF OPEN for vencol and SIGNOFF PASS for vencol_core,, over the 180 core-minutes that a 2-core machine allows, because at ss_cold most reads step back past a sequencer event and run again at a 1 ns step (signoff/pending).
+That run took 49.4 minutes on 8 cores and 297 core-minutes (user and system time), and a second clean-clone run of the same code, with this list of open rows, took 43.7 minutes and 306 core-minutes and ended SIGNOFF OPEN for vencol and SIGNOFF PASS for vencol_core. Both are over the 180 core-minutes that a 2-core machine allows, because at ss_cold most reads step back past a sequencer event and run again at a 1 ns step (signoff/pending).
 
 Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met), and sweeps/records.log the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch) and the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt).
 
