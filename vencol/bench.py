@@ -5,7 +5,6 @@ run. All runs of a bench share the header that signoff wrote, and so its
 seed: the mismatch sample stays the same across the reads of a bench.
 """
 
-import math
 import os
 import re
 import subprocess
