@@ -76,7 +76,7 @@ The sequencer (rtl/vencol_seq.sv) has the ports clk, rst_n, read, tint[6:0] and 
 | valid | 5 | 0 | 1 | 0 | 1 | 0 | 1 |
 | end | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
 
-chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and the two levels that the CDS compares are taken in state A. An even tint spends equal time in A and B; an odd tint leaves one unpaired A cycle, which the trim code found at that tint removes.
+chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and the two levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in A and B; any other leaves one or two unpaired cycles (tint 41 one more A, tint 43 one more B), whose offset the trim code found at that tint removes.
 
 ## Running it
 
