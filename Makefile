@@ -18,9 +18,11 @@ build/vencol_seq: rtl/vencol_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # the drawn core from its script, with the kit's PCells
+# The kit's PCell library writes its preprocessed modules under a fixed name in
+# TMPDIR and deletes them, so two KLayout runs at once break each other.
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # the drawn core's extraction with its fingers merged, which every bench simulates
 extract: layout

@@ -3,14 +3,15 @@
 .include $ROOT/benches/include/fixture.inc
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/column.spice
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/vencol_seq"]
+* 12 ns of sequencer delay, above the largest step, so that no step is cut back past its outputs
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/vencol_seq"] delay=12e-9
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 dgpix=0 dgblind=0
 .param tint0=0 tint1=0 tint2=0 tint3=1.2 tint4=0 tint5=1.2 tint6=0
 .param twake0=0 twake1=0 twake2=1.2 twake3=0 twake4=1.2 twake5=0 twake6=0 twake7=0
 
 .control
 save vdd#branch vdd pd_seq valid
-tran 10e-9 10e-6 0 1e-9 uic
+tran 10e-9 10e-6 0 10e-9 uic
 meas tran wake_start when v(pd_seq)=0.6 fall=1
 meas tran sleep_start when v(pd_seq)=0.6 rise=1 td=$&wake_start
 meas tran supply_active avg i(vdd) from=$&wake_start to=$&sleep_start

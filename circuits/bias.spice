@@ -61,8 +61,9 @@ xd2 idac nb vss vss sg13_lv_nmos w=2u l=2u
 * iota bypass
 * The ota's tail and its sink legs filter the bias noise unequally above
 * 1 MHz, where its single-ended mirror no longer rejects the difference.
-* 5 pF on iota puts a pole near 3 MHz on every copy alike.
-xbyp iota vdd cap_cmim w=57.7u l=57.7u
+* 1 pF on iota puts a pole near 15 MHz on every copy alike; 5 pF halved
+* that noise but took a microsecond to charge at wake.
+xbyp iota vdd cap_cmim w=25.8u l=25.8u
 
 * wire loads
 cwnb nb vss 10f

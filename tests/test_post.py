@@ -172,3 +172,21 @@ def test_wake_takes_the_settled_read_of_the_swept_pixel_step(tmp_path):
     missing = [line for line in renumber(lines) if not ("dg 0.002" in line and "twake 200" in line)]
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(missing)), 27.0)
+
+
+def test_wake_ignores_the_walk_at_other_pixel_steps(tmp_path):
+    # the walk reads at the sweep's longest wake; its first step missed the target
+    lines = search_lines()
+    for code in (-63, 0, 63):
+        lines.append(record(0, code, 0.001, 0.2, twake=30))
+        lines.append(record(0, code, 0.002, 0.0502, twake=30))
+        lines.append(record(0, code, 0.002, 0.05, twake=200))
+        for step, twake in enumerate((5, 8, 10, 12, 15, 20)):
+            lines.append(record(0, code, 0.002, 0.05 + (0.004 if step < 3 else 0.0002), twake=twake))
+    figures = post.wake_figures(write_log(tmp_path, renumber(lines)), 27.0)
+    # wakes 5, 8 and 10 are out; 12 cycles is 1.2 us
+    assert figures["settle_us"] == pytest.approx(1.2)
+    without_reference = [line for line in renumber(lines)
+                         if not ("code 63 " in line and "twake 200" in line)]
+    with pytest.raises(MeasureError):
+        post.wake_figures(write_log(tmp_path, renumber(without_reference)), 27.0)

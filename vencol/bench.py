@@ -84,7 +84,10 @@ class Column:
 .include {ROOT}/benches/include/fixture.inc
 {self.core_include()}
 .include {ROOT}/circuits/column.spice
-.model sequencer d_cosim simulation="ivlng" sim_args=["./seq"]
+* Give the sequencer 12 ns of output delay, more than the largest step: d_cosim
+* truncates a step that has run past new outputs by more than their delay, and
+* Icarus cannot step back, so a 1 ns delay spoiled most reads at ss_cold.
+.model sequencer d_cosim simulation="ivlng" sim_args=["./seq"] delay=12e-9
 * Keep the analog truncation-error factor at its usual 7: the cosimulated
 * sequencer would cut it to 1, which costs a third of a read's time and moved
 * a read by 16 uV.
@@ -146,7 +149,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         # Icarus cannot step back in time, so a step that ngspice rejects just
         # after a sequencer event spoils the run; such a run is stopped at the
         # first report of it and the read is repeated with a finer step.
-        for max_step in (4e-9, 2e-9, 1e-9):
+        for max_step in (10e-9, 4e-9, 2e-9):
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
@@ -374,18 +377,19 @@ def run_wake(column, wakes=WAKES, reference=200, target=0.05, codes=(-63, 0, 63)
     column.trim()
     volt = per_volt(column.temp)
 
-    # Offset the pixel against each code's settled DAC and walk it onto the
-    # target with settled reads; the read that lands is the code's reference.
+    # Offset the pixel against each code's DAC current and walk it onto the
+    # target with reads at the sweep's longest wake; the read that lands is
+    # that point of the sweep.
     def place(code):
         guess = target * volt - (code - column.trim_code) * column.slope * volt
-        return walk_onto(column, code, target, guess, volt, twake=reference)
+        return walk_onto(column, code, target, guess, volt, twake=wakes[-1])
 
     with ThreadPoolExecutor(len(codes)) as pool:
         steps = list(pool.map(place, codes))
 
-    # sweep the wake at every code side by side
+    # the settled reference and the rest of the sweep, every code side by side
     column.read_many([dict(code=code, dg=dg, twake=twake)
-                      for code, dg in zip(codes, steps) for twake in wakes])
+                      for code, dg in zip(codes, steps) for twake in (reference,) + wakes[:-1]])
     return post.wake_figures(column.log(), column.temp)
 
 

@@ -115,27 +115,29 @@ def trim_figures(log, temp_c):
 def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=range(5, 31)):
     records, _ = bench_reads(log)
     worst = 0.0
-    sweeps = [r for r in records if r["twake"] in sweep_cycles]
-    codes = sorted({r["code"] for r in sweeps})
+    codes = sorted({r["code"] for r in records if r["twake"] == reference_cycles})
     if len(codes) < 3:
-        raise MeasureError(f"wake: sweeps at {len(codes)} codes, 3 expected")
+        raise MeasureError(f"wake: settled reads at {len(codes)} codes, 3 expected")
     for code in codes:
-        sweep = [r for r in sweeps if r["code"] == code]
-        steps = {r["dg"] for r in sweep}
-        # the reference is the settled read of the same pixel step; other
-        # settled reads only walked the pixel onto its target
-        reference = [r for r in records if r["code"] == code and r["twake"] == reference_cycles
-                     and r["dg"] in steps]
-        if len(steps) != 1 or len(reference) != 1 or len(sweep) < 2:
+        # the reference is the settled read whose pixel step was swept; reads
+        # at other steps only walked the pixel onto its target
+        pairs = []
+        for reference in (r for r in records if r["code"] == code and r["twake"] == reference_cycles):
+            sweep = [r for r in records if r["code"] == code and r["dg"] == reference["dg"]
+                     and r["twake"] in sweep_cycles]
+            if len(sweep) >= 2:
+                pairs.append((reference, sweep))
+        if len(pairs) != 1:
             raise MeasureError(f"wake: code {code:.0f} lacks its reference or sweep")
+        reference, sweep = pairs[0]
 
         # A clipped reference would hide a slow DAC; an early read may leave
         # full scale, since it is far from settled anyway.
-        if abs(reference[0]["out"]) > 0.15:
+        if abs(reference["out"]) > 0.15:
             raise MeasureError(
                 f"wake: the settled read at code {code:.0f} is outside full scale"
-                f" ({reference[0]['out']:.4f} V)")
+                f" ({reference['out']:.4f} V)")
         wakes = [r["twake"] * clock * 1e6 for r in sweep]
-        settled = measure.settle_time(wakes, [r["out"] for r in sweep], reference[0]["out"])
+        settled = measure.settle_time(wakes, [r["out"] for r in sweep], reference["out"])
         worst = max(worst, settled)
     return {"settle_us": worst}
