@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vencol.bench import Column, walk_onto
+from vencol.bench import Column, rising, walk_onto
 from vencol.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -140,3 +140,25 @@ def test_walk_fails_when_the_target_is_out_of_reach(tmp_path):
 
     with pytest.raises(MeasureError):
         walk_onto(Stuck(0.0, 0.03, tmp_path), -63, 0.05, 1.0, 1.0)
+
+
+class ShallowColumn(ClippedColumn):
+    """Reads 0.6 V a unit of dg, where the walk expects one volt."""
+
+    def level(self, code, dg):
+        return max(-0.3, min(0.3, self.offset + self.per_code * code + 0.6 * dg))
+
+
+def test_walk_takes_the_slope_of_two_unclipped_reads(tmp_path):
+    # from 0.13 V above the target, a 1 V/unit step reads 0.102 V, then the secant lands
+    column = ShallowColumn(0.18, 0.0, tmp_path)
+    dg = walk_onto(column, 0, 0.05, 0.0, 1.0, tolerance=0.005)
+    assert 0.18 + 0.6 * dg == pytest.approx(0.05, abs=0.005)
+    assert len(column.records) == 3
+
+
+def test_rising_needs_the_same_sign_in_both_orders():
+    assert rising((0.0, 0.1), (1.0, 0.2))
+    assert rising((1.0, 0.2), (0.0, 0.1))
+    assert not rising((0.0, 0.2), (1.0, 0.1))
+    assert not rising((1.0, 0.1), (0.0, 0.2))

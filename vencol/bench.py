@@ -342,32 +342,43 @@ def run_trim(column):
     return post.trim_figures(column.log(), column.temp)
 
 
-def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.05, reads=10):
+def rising(first, last):
+    """Whether two (step, read) pairs show the output rising with the step."""
+    return (last[1] - first[1]) * (last[0] - first[0]) > 0
+
+
+def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.05, reads=10, linear=0.2):
     """Pixel step that puts a read at this code within tolerance of the target.
 
     The output rises with the pixel's conductance at about one volt a volt-step.
-    Steps double while the reads stay on one side, since a clipped read hardly
-    moves, and a bracketed target is closed by false position, or by halving
-    where an end is clipped.
+    Two reads inside the linear range give the slope for the next step; while
+    reads stay clipped on one side the step doubles, since a clipped read
+    hardly moves. A bracketed target is closed by false position, or by
+    halving where an end is clipped.
     """
     below = above = None
+    taken = []
     dg = guess
     reach = 1.0
     for _ in range(reads):
         out = column.read(code=code, dg=dg, twake=twake)
         if abs(out - target) <= tolerance:
             return dg
+        taken.append((dg, out))
         if out < target and (below is None or dg > below[0]):
             below = (dg, out)
         if out > target and (above is None or dg < above[0]):
             above = (dg, out)
+        inside = [(step, level) for step, level in taken if abs(level) < linear]
         if below and above:
-            if max(abs(below[1]), abs(above[1])) < 0.2:
+            if max(abs(below[1]), abs(above[1])) < linear:
                 dg = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
             else:
                 dg = 0.5 * (below[0] + above[0])
+        elif len(inside) >= 2 and rising(inside[-2], inside[-1]):
+            (first, first_out), (last, last_out) = inside[-2], inside[-1]
+            dg = last + (target - last_out) * (last - first) / (last_out - first_out)
         else:
-            # widen the step while the reads stay on one side, as a clipped read does
             dg += (target - out) * volt * reach
             reach *= 2.0
     raise MeasureError(f"wake: no pixel step puts code {code} on {target} V in {reads} reads")
