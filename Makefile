@@ -6,9 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= column
 CORNER ?= tt
 
-.PHONY: all rtl lock sim read test signoff check plots crossings records layout extract clean
+.PHONY: all packages rtl lock sim read test signoff check plots crossings records layout extract clean
 
 all: rtl
+
+# python packages that the benches and tests import
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # sequencer for ngspice's d_cosim
 rtl: build/vencol_seq
@@ -38,11 +42,11 @@ sim: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole column reading three pixels at typical
-read: rtl extract
+read: packages rtl extract
 	signoff sim $(CONFIG) column --corner tt
 	grep -E '^(read|trim):' build/signoff/vencol.sim.column/spec/column/tt/command.log
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its own verdict
