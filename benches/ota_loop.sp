@@ -215,5 +215,10 @@ echo "pm_rsta_deg = $&pm_rsta_deg"
 echo "pm_rstb_deg = $&pm_rstb_deg"
 echo "flow_int_hz = $&cross_low"
 echo "pm_deg = $&pm_deg"
+
+* write the four loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain ginta pinta gintb pintb grsta prsta grstb prstb
 .endc
 .end

@@ -148,16 +148,18 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
 
         # Icarus cannot step back in time, so a step that ngspice rejects just
         # after a sequencer event spoils the run; such a run is stopped at the
-        # first report of it and the read is repeated with a finer step.
+        # first report of it and the read is repeated with a finer step, as is
+        # one that stopped with "timestep too small".
         for max_step in (10e-9, 4e-9, 2e-9):
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
-            if not reversed_:
+            stalled = "timestep too small" in text
+            if not (reversed_ or stalled):
                 break
             if self.echo:
-                print(f"read {index}: stepped back past an event at a {max_step * 1e9:.0f} ns step",
-                      flush=True)
+                what = "stepped back past an event" if reversed_ else "stopped on too small a step"
+                print(f"read {index}: {what} at a {max_step * 1e9:.0f} ns step", flush=True)
         lines = [line for line in text.splitlines() if line.startswith("read:")]
         broken = [line for line in text.splitlines()
                   if re.match(r"\s*meas\S* .* failed", line) or "aborted" in line
