@@ -7,6 +7,7 @@ import pytest
 
 from vencol.bench import Column, rising, walk_onto
 from vencol.measure import MeasureError
+from vencol.reads import read_log
 
 CASES = Path(__file__).parent / "cases"
 
@@ -162,3 +163,36 @@ def test_rising_needs_the_same_sign_in_both_orders():
     assert rising((1.0, 0.2), (0.0, 0.1))
     assert not rising((0.0, 0.2), (1.0, 0.1))
     assert not rising((1.0, 0.1), (0.0, 0.2))
+
+
+class ReplayedColumn(LinearColumn):
+    """Answers each read with the level that the transistor column gave for that code."""
+
+    def __init__(self, name, tmp_path):
+        super().__init__(0.0, 0.0, tmp_path)
+        records, self.recorded_trim = read_log(CASES / name)
+        self.asked = []
+        self.table = {int(record["code"]): record["out"] for record in records}
+        self.blinds = {record["dgb"] for record in records}
+
+    def level(self, code, dg):
+        self.asked.append(code)
+        if code not in self.table:
+            raise AssertionError(f"the search asked for code {code}, which was not read")
+        return self.table[code]
+
+
+@pytest.mark.parametrize("name", [
+    "trim_recorded_high.log", "trim_recorded_low.log", "trim_recorded_in_range.log"])
+def test_trim_retraces_recorded_transistor_searches(tmp_path, name):
+    column = ReplayedColumn(name, tmp_path)
+    assert len(column.blinds) == 1
+    assert column.trim(blind=column.blinds.pop()) == column.recorded_trim["code"]
+    assert column.asked == list(column.table)
+    assert abs(column.trim_out) <= 0.0113
+
+
+def test_replayed_column_refuses_a_code_it_never_read(tmp_path):
+    column = ReplayedColumn("trim_recorded_high.log", tmp_path)
+    with pytest.raises(AssertionError, match="not read"):
+        column.level(5, 0.0)

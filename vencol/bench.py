@@ -182,14 +182,15 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def trim(self):
+    def trim(self, blind=0.0):
         """Finds the code whose zero-signal read lies nearest zero.
 
         Three reads where the column starts inside full scale: code 0, a code
         that the nominal step puts near zero, then the code that the slope
         between them gives, which is kept. A clipped read says only on which
         side zero lies, so the step toward zero doubles while the reads stay
-        clipped, up to full code.
+        clipped, up to full code. A blind step moves the zero read as a
+        pixel-to-blind spread does.
         """
         levels = {}
 
@@ -197,7 +198,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
             code = max(-CODE_LIMIT, min(CODE_LIMIT, int(code)))
             if code not in levels:
                 # the search only needs to land on a code, so it runs at the looser tolerance
-                levels[code] = self.read(code=code, reltol=SEARCH_RELTOL)
+                levels[code] = self.read(code=code, dgb=blind, reltol=SEARCH_RELTOL)
                 check_monotonic(levels)
             return code
 
@@ -344,6 +345,13 @@ def run_trim(column):
     return post.trim_figures(column.log(), column.temp)
 
 
+def run_trim_spread(column, blind):
+    """The search on a column whose blind bolometer is off by a relative step."""
+    code = column.trim(blind=blind)
+    column.log()
+    return {"code": float(code), "out_mv": 1e3 * column.trim_out, "reads": float(len(column.records))}
+
+
 def rising(first, last):
     """Whether two (step, read) pairs show the output rising with the step."""
     return (last[1] - first[1]) * (last[0] - first[0]) > 0
@@ -423,6 +431,9 @@ RUNS = {
     "trim": run_trim,
     "wake": run_wake,
     "tint": run_tint,
+    # a blind 3 % above or below the pixel puts the zero read past either end of full scale
+    "trim_low": lambda column: run_trim_spread(column, 0.03),
+    "trim_high": lambda column: run_trim_spread(column, -0.03),
 }
 
 
