@@ -97,10 +97,10 @@ def bolometer_current(temp_c):
 
 
 def trim_spread_pct(lsb_na, temp_c, offset_mv=0.0, codes=TRIM_CODES):
-    """Pixel-to-blind current spread that the trim dac can still cancel, per cent of one bolometer's current.
+    """Pixel-to-blind spread that the trim dac can cancel, per cent of one bolometer's current.
 
-    offset_mv is the column's input-referred offset before trim, which the
-    two bolometers' conductance turns into a current that the dac must cancel first.
+    offset_mv is the column's input offset before trim. The two bolometers'
+    conductance turns it into a current that the dac must cancel first.
     """
     if lsb_na <= 0:
         raise MeasureError(f"trim: dac step of {lsb_na} nA")
@@ -154,7 +154,8 @@ def trim_rows(spec=SPEC):
 def print_trim_table(spec=SPEC):
     offset, rows = trim_rows(spec)
     print(f"trim: offset before trim {offset:.3g} mV (trim bench, {TRIM_CORNER}), dac step from the dac bench")
-    print("| temperature | corner | LSB (nA) | 63 LSB (nA) | bolometer current (uA) | offset before trim (nA) | spread (%) |")
+    print("| temperature | corner | LSB (nA) | 63 LSB (nA) | bolometer current (uA)"
+          " | offset before trim (nA) | spread (%) |")
     print("|---|---|---|---|---|---|---|")
     for row in rows:
         print(f"| {row['temp_c']:.0f} C | {row['corner']} | {row['lsb_na']:.1f} | {row['span_na']:.0f}"

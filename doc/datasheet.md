@@ -1,8 +1,8 @@
 # vencol datasheet
 
-vencol is one readout column for a 32-row array of 20 kOhm vanadium-oxide microbolometers, on IHP SG13G2 with sg13_lv devices at 1.2 V. The selected pixel and a blind bolometer are biased at +0.3 V and -0.3 V about a 0.45 V virtual ground, so only their difference current is integrated: a common change of both bolometers, such as a drift of the substrate temperature, cancels. A CTIA integrates the difference on 2 pF for 4 us, a 7-bit trim DAC cancels the column offset, a clamp-type CDS takes the integrated step, and a unity-gain buffer drives 5 pF. The first stage of the CTIA's amplifier is chopped at 2.5 MHz, so its offset and flicker noise, which the bolometers' conductance multiplies at the output, move out of the read's band. The column powers down between reads.
+vencol is one readout column for a 32-row array of 20 kOhm vanadium-oxide microbolometers, delivered as hard IP on IHP SG13G2 with sg13_lv devices at 1.2 V. The selected pixel and the column's blind bolometer are biased at +0.3 V and -0.3 V about a 0.45 V virtual ground, so only their difference current is integrated, and a common change of both bolometers, such as a drift of the substrate temperature, cancels. A CTIA integrates the difference on 2 pF for 4 us, a 7-bit trim DAC cancels the column offset, a clamp-type CDS takes the integrated step, and a unity-gain buffer drives 5 pF. The first stage of the CTIA's amplifier is chopped at 2.5 MHz, so its offset and flicker noise, which the bolometers' conductance multiplies at the output, move out of the read's band. A SystemVerilog sequencer runs each read and powers the column down between reads.
 
-The integrator core (the OTA with its choppers, Cint, the reset switch and its resistor, the ballast, Cc and the clamp switch) is drawn; the other blocks are schematics with estimated wire loads. Every figure here names its bench and corner, and whether the core was its extraction or its schematic. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C (51 kOhm at -20 C, 6.3 kOhm at 85 C).
+The integrator core (the OTA with its choppers, Cint, the reset switch and its resistor, the ballast, Cc and the clamp switch) is drawn. The other blocks are schematics with estimated wire loads. Every figure here names its bench and corner, and whether the core was its extraction or its schematic. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow the substrate temperature from 20 kOhm at 27 C (51 kOhm at -20 C, 6.3 kOhm at 85 C).
 
 ## Operating conditions
 
@@ -10,53 +10,165 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and its r
 |---|---|
 | supply | 1.14 to 1.26 V |
 | temperature | -20 to 85 C |
-| bolometer bias | vd = 0.75 V, vb = 0.15 V, vref = 0.45 V, from the bench through 50 Ohm |
+| bolometer bias | vd = 0.75 V, vb = 0.15 V, vref = 0.45 V, each from a source of 50 Ohm or less |
 | clamp level | vclamp = 0.33 V |
 | clock | 10 MHz |
 | integration | tint = 40 cycles (4 us) |
 | full scale | out - vclamp = +/-0.15 V |
 | load | 2 pF on vo (column load), 5 pF on out |
 
+You supply vd, vb, vref and vclamp from your own references. The bench drives each through 50 Ohm, and every figure below was taken that way.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| col | analog | column line, the virtual ground, where the array's row gates connect |
+| blind | analog | far end of the blind bolometer |
+| vref | analog in | 0.45 V virtual-ground reference |
+| vclamp | analog in | 0.33 V clamp level |
+| out | analog out | buffered CDS output |
+| code6..code0 | digital in | trim code, sign-magnitude (code6 = 1 draws current out of col) |
+| pd_in, rst_in, clamp_in, sel_in, chop_in | digital in | sequencer outputs |
+| sel, selb | digital out | row gate drive for the selected pixel |
+
+## Read sequence
+
+The sequencer (rtl/vencol_seq.sv) takes clk, rst_n, read, tint[6:0] and twake[7:0], and drives pd, rst, clamp, sel, chop, valid and busy. A high level of read at a clock edge starts one read, and a read takes twake + tint + 17 cycles of the 10 MHz clock. You sample out while valid is high.
+
+| phase | cycles | pd | rst | clamp | sel | chop | valid |
+|---|---|---|---|---|---|---|---|
+| sleep | until read | 1 | 1 | 0 | 0 | 0 | 0 |
+| wake | twake (at least 5) | 0 | 1 | 1 | 1 in the last 5 | 0 | 0 |
+| integrate | tint | 0 | 0 | 1 | 1 | 0 1 1 0 in each group of four | 0 |
+| hold | 1 | 0 | 0 (1 when tint is 0) | 0 | 1 | 0 | 0 |
+| transfer | 10 | 0 | 1 | 0 | 1 | 0 | 0 |
+| valid | 5 | 0 | 1 | 0 | 1 | 0 | 1 |
+| end | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+
+chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and both levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in both states. Any other tint leaves one or two unpaired cycles (tint 41 one more A, tint 42 one of each, tint 43 one more B), and at an odd tint only the trim code found at that tint removes their offset.
+
+## Results
+
+The figures come from two runs:
+
+- Run A is the whole `signoff run signoff/vencol.toml` of `.ci/run` on a clean clone that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
+- Run B is single benches run later on the design as it now stands, with `signoff sim signoff/vencol.toml BENCH --corner CORNER`: noise and dac at all three corners, ota_loop at tt.
+
+On the extracted core (every column bench, ota_loop and core_loop), with the other blocks as schematics:
+
+| row | bench and figure | limit | run | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | A | -9.35 | -21.3 | -6.51 | open at ss_cold |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | A | 0.0106 | 0.425 | 0.0256 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | A | 64.8 | 58.3 | 67.6 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | A | -9.26 to +10.3 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | A | -0.339 to +0.051 | | | reported |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | A | 3.0 | none within 3 us | 2.0 | open at tt and ss_cold |
+| active power | power.active_uw | 250 or less at tt | A | 209 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | A | | | 1.18 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | A | 70.5 | 64.9 | 78.4 | met |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | B | 70.2 | not run | not run | met at tt |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | A | 69.9 | 64.2 | 77.8 | met, with DRC and LVS clean |
+
+On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks):
+
+| row | bench and figure | limit | run | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | B | 0.839 | 0.699 | 1.46 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | B | 0.839 | 0.699 | 1.46 | open at ff_hot |
+| buffer phase margin | buffer_loop.pm_deg | 60 or more | A | 70.0 | 74.4 | 65.3 | met |
+| bias start-up | bias_start.start_ratio | 0.99 or more | A | 1.00 | 1.00 | 1.00 | met |
+| trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | A and B | 15.0 | 13.9 | 17.4 | met |
+| trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | A and B | 0.09 | 0.65 | -1.16 | met |
+| trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | A and B | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
+
+Run A gave a readout noise of 0.639, 0.559 and 1.24 mV at tt, ss_cold and ff_hot. Run B, on the later design, gives more, and the ff_hot row is open in both. Run A has no figure for the model's agreement, the sequencer bench with its reset test, or the sequencer flow. Rows marked open stand in signoff/pending with their reason.
+
 ## Transfer
 
-The CDS output is out - vclamp = k Q / Cint, where Q is the charge of the difference current over the integration and k = Cc / (Cc + Ch + Cp). From the drawn values (Cc = 1 pF, Ch = 0.25 pF, Cint = 2 pF) the ideal transfer is 1.6 mV per nA at 4 us. The measured transfer is lower, mainly because the bolometers' conductance G loads the virtual ground: the integrator loses G / (wu Cint) of its gain, where wu is the OTA's unity-gain frequency, and the CDS node's parasitic capacitance Cp costs a few per cent more.
+The CDS output is out - vclamp = k Q / Cint, where Q is the charge of the difference current over the integration and k = Cc / (Cc + Ch + Cp). From the drawn values (Cc = 1 pF, Ch = 0.25 pF, Cint = 2 pF) the ideal transfer is 1.6 mV per nA at 4 us, so a warmer pixel reads positive and full scale is +/-100 nA. The measured transfer is lower, mainly because the bolometers' conductance G loads the virtual ground. The integrator loses G / (wu Cint) of its gain, where wu is the OTA's unity-gain frequency, and the CDS node's parasitic capacitance Cp costs a few per cent more.
 
-![CDS transfer and its deviation from a straight line at three corners (ramp bench, extracted core)](ramp.png)
+![CDS transfer and its deviation from a straight line at three corners (ramp bench, run A, extracted core)](ramp.png)
+
+At ss_cold the ramp's residue is jagged at about +/-0.6 mV, while tt and ff_hot stay within 0.05 mV. Reads there ran at different time steps after stepping back past a sequencer event, and the column's bias was still settling.
 
 ## Trim
 
-Each column cancels its own offset with the 7-bit trim DAC at the virtual ground, 15 nA a code (about 22 mV at the output), up to +/-945 nA. You find the code with three reads at zero signal: one at code 0, one a nominal step away, and the code that the slope between them gives. The offset it leaves is within half a code plus the DAC's step error.
+Each column cancels its own offset with the 7-bit trim DAC at the virtual ground, 15 nA a code (about 22 mV at the output), up to +/-63 codes. You find the code with three reads at zero signal: one at code 0, one a nominal step away, and the code that the slope between them gives. The offset it leaves is within half a code plus the DAC's step error.
 
-Because the first stage is chopped, the amplifier's own offset no longer reaches the zero-code read. What the trim bench reports as input offset before trim is what remains: the two row gates' difference, the DAC at code 0, the clamp's charge, the charge that the chopper moves at each toggle and, at an odd tint, the unpaired chop cycle. A code found at one tint holds at another even tint; at an odd tint find the code again, since the unpaired cycle adds G Vos 100 ns / Cint at vo.
+Because the first stage is chopped, the amplifier's own offset no longer reaches the zero-code read. What the trim bench reports as input offset before trim is what remains: the two row gates' difference, the DAC at code 0, the clamp's charge, the charge that the chopper moves at each toggle and, at an odd tint, the unpaired chop cycle. A code found at one even tint holds at another. At an odd tint, find the code again, since the unpaired cycle adds G Vos 100 ns / Cint at vo.
+
+### Trim range
+
+The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given below in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)). The DAC spans 63 LSB each way, and the column's own offset before trim takes part of it first. The LSB of each corner stands for its temperature, from the dac bench of run B. The offset is the worse end of the input offset before trim of run A (0.339 mV at col, mean -/+ 3 sigma at tt), which the two bolometers' conductance turns into a current. It was measured at tt only and is taken as the same voltage at the other temperatures.
+
+| temperature | corner | LSB (nA) | 63 LSB (nA) | bolometer current (uA) | offset before trim (nA) | spread (%) |
+|---|---|---|---|---|---|---|
+| 27 C | tt | 15.0 | 946 | 15.00 | 34 | 6.08 |
+| -20 C | ss_cold | 13.9 | 878 | 5.86 | 13 | 14.76 |
+| 85 C | ff_hot | 17.4 | 1099 | 47.85 | 108 | 2.07 |
+
+The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %, so a pixel must match its blind within +/-2.07 % for the column to trim it at 85 C. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved. `make plots` prints this table from a whole run, using `trim_spread_pct` in vencol/plots.py.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is an estimate folded from .noise spectra by the read's weighting. The terms before chopper 2 are folded with the chop sign, so their offset and flicker fold to nearly nothing at an even tint. The bolometers' own noise is excluded.
+
+| term | what it is |
+|---|---|
+| OTA chopped | the OTA's devices up to chopper 2 (both choppers, the input pair, its sinks and their degeneration), folded with the chop sign |
+| OTA unchopped | the OTA's devices after chopper 2 (cascodes, load mirror, second stage) |
+| chopper gates | the kT/C charge that chopper 1 moves between col and vref with the pair's gate capacitance |
+| broadband | the OTA's broadband noise at vo, sampled as the clamp opens and read again after reset |
+| kT/C | reset of Cint and opening of the clamp |
+| buffer | the output buffer |
+| DAC | the trim DAC with its reference, at codes 0, +8, +63 and -63 |
+| total | all of the above in quadrature, at each code |
+
+![Readout noise by term and trim code at three corners (noise bench, run B, OTA schematic)](noise.png)
+
+At tt and ss_cold the broadband term leads and every total is within 1 mV. At ff_hot the bolometers' conductance is 3.2 times larger, so the OTA's terms grow with it and the total reaches 1.46 mV. The DAC adds 0.2 to 0.27 mV at every code but 0, where it is silent.
 
 ## Wake-up
 
 After a read the column powers down. A read begins with twake cycles of wake, in which the bias, the OTA, the trim DAC and the reset loop settle, and the row gate closes for the last 5 of them.
 
-![Read against wake length at codes -63, 0 and +63 (wake bench, tt, extracted core)](wake.png)
+![Read against wake length at codes -63, 0 and +63 (wake bench, run A, tt, extracted core)](wake.png)
 
-The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 20 us wake, at codes -63, 0 and +63: 3.0 us at tt and 2.0 us at ff_hot, while at ss_cold even a 3 us wake reads more than 1 mV from the settled read. The figure is above its 2 us limit: the bias block's bypass capacitor on the OTA's bias line charges slowly at wake (see the README's open rows) (wake bench, extracted core).
+The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 20 us wake, at codes -63, 0 and +63. In run A it is 3.0 us at tt and 2.0 us at ff_hot, while at ss_cold even a 3 us wake reads more than 1 mV from the settled read. Run A was above the 2 us limit there because the bypass capacitor on the OTA's bias line charges slowly at wake. At tt a twake of 30 cycles settled in run A, and at ss_cold none of the bench's wakes up to 30 cycles did.
 
-Both plots are generated by `make plots` (vencol/plots.py) from the records of a whole `signoff run signoff/vencol.toml`, here the run of `.ci/run` that the README's table comes from. At ss_cold the ramp's residue is jagged at about +/-0.6 mV, while tt and ff_hot stay within 0.05 mV; reads there ran at different time steps after stepping back past a sequencer event, and the column's bias was still settling (see the README's open rows).
+## Stability
 
-## What changed from the published design
+The OTA's loop is measured with the drawn core in the column's surroundings (Cint, col with its 31 unselected row gates, the 2 pF load), integrating and in reset, in both chop states. The phase margin is taken at the upper unity crossing, near 20 MHz. The integrating loop also crosses unity near 240 Hz, where the integrator's feedback factor rises from zero.
 
-The column follows the readout of *Low-noise readout circuit of VO2-based uncooled focal plane array* (section 2), a 5 V-class design with a column-shared CTIA, source followers and a clamp-type CDS, and changes it where a 1.2 V process demands it.
-
-| change | reason |
-|---|---|
-| bolometer bias +/-0.3 V about 0.45 V | the 1.2 V supply leaves no room for the published bias; 0.3 V still drives 15 uA through 20 kOhm |
-| full scale +/-0.15 V at the CDS output | the OTA and the buffer must stay linear between the rails at 1.14 V |
-| 7-bit trim DAC at the virtual ground | at 1.5 mV per nA an offset of 100 nA would leave the range, so each column trims its own |
-| amplifier buffer in place of source followers | a follower's threshold drop does not fit in 1.2 V; the buffer drives 5 pF at unity gain |
-| 8 pF of ballast on the virtual ground | it lowers the integrating feedback factor so that a 1e9 rad/s OTA keeps 60 degrees of margin |
-| chopped first stage in the OTA | a voltage held at the virtual ground reaches the output multiplied by the bolometers' conductance, 150 times at 27 C and 478 times at 85 C, so the amplifier's offset and flicker would dominate the readout noise |
-| trim DAC on a reference of its own | its current noise reaches the output at 1.5 mV per nA at every code, so its mirrors run in strong inversion from a quiet reference rather than from the bias core |
+![OTA loop gain, integrating and in reset, in both chop states (ota_loop bench, run B, tt, extracted core)](ota_loop.png)
 
 ## Layout
 
-![The drawn core, 96.4 um by 267 um (layout/core.py)](core_layout.png)
+![The drawn core, 96.4 um by 267 um (layout/core.py, drawn by layout/snapshot.py)](core_layout.png)
 
 The input pair is drawn in four halves in common-centroid order with dummies at the row ends, the two halves of each chopper are mirrored about the pair's axis, and Cint, Cc and the ballast are arrays of 18.25 um unit capacitors.
 
-The table of results by corner is in the README.
+![The sequencer as placed and routed by the kit's stock OpenROAD flow (flow/seq_flow.sh, drawn by flow/snapshot.py)](seq_layout.png)
+
+## What changed from the published design
+
+The column follows the readout of *Low-noise readout circuit of VO2-based uncooled focal plane array* (Chen Xi-Qu, Yi Xin-Jian and Wang Qiang, Journal of Infrared and Millimeter Waves, 2006, vol. 25, no. 4). Section 2 of that paper gives a 5 V-class design with bolometer-current direct injection from a pixel and a blind bolometer, a column-shared CTIA, a source follower into a clamp-type CDS, and an output follower. vencol keeps the direct injection, the CTIA and the clamp-type CDS, and changes the rest where a 1.2 V process demands it.
+
+| change | reason |
+|---|---|
+| bolometer bias +/-0.3 V about a 0.45 V virtual ground | both bolometer drops, the row gates and the PMOS input pair's common-mode range must fit within 1.14 V, and 0.3 V still drives 15 uA through 20 kOhm at 27 C |
+| full scale +/-0.15 V at the CDS output | the OTA's output swings +/-0.2 V about its reset level, and the buffer must follow 0.33 +/- 0.15 V linearly at a 1.14 V supply |
+| 7-bit trim DAC at the virtual ground | at 1.5 mV per nA a pixel that differs from its blind by 0.67 % already fills full scale at 27 C, so each column cancels its own offset |
+| amplifier buffer in place of source followers | a follower's gate-source drop leaves no range at 1.2 V, so Cc takes vo directly and a unity-gain buffer drives the 5 pF load |
+| chopped first stage in the OTA | the paper leaves flicker noise to the CDS (section 2, equations 7 to 10), which removes only what both samples share, whereas a voltage at the virtual ground drives a current through the bolometers that Cint integrates over the whole read. It reaches the output 150 times larger at 27 C and 478 times at 85 C, so the amplifier's offset and flicker would dominate the readout noise |
+| 8 pF of ballast on the virtual ground | it lowers the integrating feedback factor so that a 1e9 rad/s OTA keeps 60 degrees of margin |
+| trim DAC on a reference of its own | its current noise reaches the output at 1.5 mV per nA at every code, so its mirrors run in strong inversion from a quiet reference rather than from the bias core |
+
+Section 3 of the paper reports 1 mV rms of output noise at a 50 Hz frame rate for its 32 x 32 array. vencol holds its own CDS output to the same 1 mV rms.
+
+## Curves
+
+`make plots` draws noise.png, ota_loop.png, ramp.png and wake.png with vencol/plots.py from a whole run's spec folder (build/signoff/vencol/spec, or one you name), and prints the trim range table. It needs matplotlib, which CI does not install. The layout pictures come from layout/snapshot.py and flow/snapshot.py.
