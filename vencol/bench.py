@@ -154,7 +154,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
-            stalled = "timestep too small" in text
+            stalled = "timestep too small" in text.lower()
             if not (reversed_ or stalled):
                 break
             if self.echo:
