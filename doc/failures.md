@@ -22,7 +22,9 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **The wake bench failed at ss_cold on a read it should not judge.** At code +63 the 0.5 us wake read 0.18 V, outside full scale, because the DAC had not settled, and the bench failed every read outside full scale. Fix: the settled (20 us) read at each code must lie inside full scale, since a clipped reference is what would hide a slow DAC; an early read may leave full scale, and is judged unsettled like any other far from the reference.
 
-**At ss_cold most reads of the column on the extracted core stepped back past a sequencer event.** The reports came at a clock edge about 50 ns after a chop toggle, while col still rang, at a 4 ns and a 2 ns maximum step; every such read ran again at 1 ns, about four times as long. Fix, in part: a run is now stopped at the first report of a time reversal, so a failed attempt costs only the time up to it, and the steps tried are 4, 2 and 1 ns. A clock with its falling edge moved (duty 0.05 and 0.95) still stepped back. Not fixed: see signoff/pending.
+**At ss_cold most reads of the column on the extracted core stepped back past a sequencer event.** The reports came at a clock edge about 50 ns after a chop toggle, while col still rang, at a 4 ns and a 2 ns maximum step; every such read ran again at 1 ns, about four times as long. Fix, in part: a run is now stopped at the first report of a time reversal, so a failed attempt costs only the time up to it, and the steps tried are 4, 2 and 1 ns. A clock with its falling edge moved (duty 0.05 and 0.95) still stepped back. The cause and its fix are in the next entry.
+
+**Reads still stepped back at ss_cold, and some wake reads at tt, at a 4 ns step.** d_cosim hands the sequencer's new outputs to ngspice with its delay (1 ns by default); when the step that carries a clock edge has run past the edge by more than that delay, d_cosim cuts the step back to just after the edge, and Icarus, which has already run to the end of the step, reports a time reversal. A time point placed 0.5 ns after every rising edge (a marker source) stopped it but cost 20 % more iterations. Fix: the sequencer's d_cosim delay is 12 ns, longer than the largest step, so a step never runs past new outputs by more than their delay; the outputs move 12 ns after each edge, all alike. No read of a tt or ss_cold deck that had stepped back did so again, and the maximum step went from 4 to 10 ns: a read with a 20 us wake took 31 % fewer iterations (15 814 against 22 791, ss_cold) and a 7 us read 9 % fewer, reading within 0.03 mV of the 4 ns run. At ff_hot a 10 ns step can stop with "timestep too small" as the column wakes, so such a read runs again at 4 ns.
 
 **A read took 46 s once the chopper's driver switched, against 32 s without it.** The cosimulated sequencer makes ngspice cut its truncation-error factor (trtol) from 7 to 1 for every analog node, so each of the 20 chop toggles in a read left a long run of small steps. Fix: the read decks set xtrtol=7, which keeps the usual factor; a read at tt took 35 s and moved by 16 uV. A larger maximum step (8 or 10 ns) failed with "timestep too small" at the start of the read, and reltol 3e-4 saved only 3 s, so neither was kept.
 
@@ -56,7 +58,9 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **The function row at ss, 85 C and 1.14 V reads -29.4 % (column bench, extracted core), against 20 %.** The first cut read -31.3 % there. The simple estimate, G/(wu Cint) with wu of 1.07e9 rad/s and G of 3.2e-4 S, gives about -15 % with the CDS parasitics, and the same bench at tt and 85 C reads -18 %, so about half of the loss at slow transistors is not explained by the OTA's bandwidth; the settling of col after each chop toggle, slowest at ss, is the next suspect. Not fixed: see signoff/pending.
 
-**The column woke in 3.0 us at tt (wake bench, extracted core), against 2 us and 1.3 us in the first cut.** At code 0 the read overshoots by 200 mV at a 0.8 us wake and is still 10 mV off the settled read at 2 us. The likely cause is the 5 pF bypass from iota to vdd, added against the bias chain's noise: it is discharged in power-down and charged at wake by the bias current, 2 uA at ss_cold, and the bias block's supply current took 1.21 us to settle to 0.1 % at ss_cold with it, against 0.50 us with 1 pF (a bias-only transient). The slow bias also leaves the OTA slow during the reads at a 2 us wake, the likely cause of the function row's -21.3 % at ss_cold. A 1 pF bypass keeps the noise estimate at 0.84 mV at tt (noise bench). Not fixed: see signoff/pending.
+**The column woke in 3.0 us at tt (wake bench, extracted core), against 2 us and 1.3 us in the first cut.** At code 0 the read overshoots by 200 mV at a 0.8 us wake and is still 10 mV off the settled read at 2 us. The likely cause is the 5 pF bypass from iota to vdd, added against the bias chain's noise: it is discharged in power-down and charged at wake by the bias current, 2 uA at ss_cold, and the bias block's supply current took 1.21 us to settle to 0.1 % at ss_cold with it, against 0.50 us with 1 pF (a bias-only transient). The slow bias also leaves the OTA slow during the reads at a 2 us wake, the likely cause of the function row's -21.3 % at ss_cold. A 1 pF bypass keeps the noise estimate at 0.84 mV at tt (noise bench). The bypass was cut to 1 pF. The wake at tt came to 2.0 us (wake bench, extracted core), the function row at ss_cold to -15.8 % (column bench, extracted core), and the noise estimate rose to 0.84, 0.70 and 1.46 mV at tt, ss_cold and ff_hot (noise bench), a trade of the noise at ff_hot, which misses its row either way, for the wake and the gain. At ss_cold the wake was still 3.0 us: the 2 us read was 3 to 12 mV off the settled one.
+
+**At ss_cold the column still woke in 3.0 us with a settled bias.** A probe of one read at tt on the schematic core showed the bias (iota) up within 0.3 us of release, but the OTA's cascode gate line (vcn) and folding-sink bias (vbn) taking about 0.8 us, because their legs of a few uA charge the 0.5 pF bypass and the long devices' gates. Until then the cascodes cannot pull out1 down, so the driver stays off while the output sink pulls vo to ground; vo drags col 300 mV below vref through the reset resistor, and the loop slews to the other rail before it settles near 1.4 us. Releasing the core's power-down 0.43 us after the rest (a delayed pd through the drivers) changed nothing: the same excursion followed the core's own release, so that change was not kept.
 
 ## Drawn core
 
