@@ -7,12 +7,12 @@ import pya
 SIZES = {
     "xbias": ("pmos", 4, 1, 2),
     "xtail": ("pmos", 100, 1, 50),
-    "xlegn": ("pmos", 7.2, 4, 4),
+    "xlegn": ("pmos", 15.6, 2, 4),
     "xlego": ("pmos", 1, 1, 1),
-    "xlegc": ("pmos", 4, 4, 2),
-    "xdiodn": ("nmos", 2, 4, 1),
+    "xlegc": ("pmos", 8.6, 2, 2),
+    "xdiodn": ("nmos", 8, 4, 4),
     "xdiodo": ("nmos", 2, 2, 1),
-    "xdiodc": ("nmos", 2, 0.6, 1),
+    "xdiodc": ("nmos", 8, 0.6, 4),
     "xch1ab": ("nmos", 60, 0.13, 12),
     "xch1aa": ("nmos", 60, 0.13, 12),
     "xch1ba": ("nmos", 60, 0.13, 12),
@@ -48,8 +48,8 @@ SPLIT = {"xsinka": 3, "xsinkb": 3}
 
 # poly resistors: kind, w (um), whole length (um), segments in series
 RESISTORS = {
-    "xdropc": ("rhigh", 0.5, 108, 5),
-    "xdegn": ("rhigh", 0.5, 13.2, 1),
+    "xdropc": ("rhigh", 0.5, 27, 2),
+    "xdegn": ("rhigh", 2, 15, 1),
     "xdega": ("rhigh", 4, 4.3, 1),
     "xdegb": ("rhigh", 4, 4.3, 1),
     "xdegla": ("rppd", 0.5, 13, 1),
@@ -406,10 +406,12 @@ place_at("xtail", AXIS - Mos.width_of("xtail") / 2, ROW_T)
 place_at("xsinko", AXIS - Mos.width_of("xsinko") / 2, ROW_O, True)
 
 # place the bias, output and switch devices clear of each other's columns and of the trunks
-place_run(["xdiodn", "xdiodo", "xdiodc", "xoffn", "xoffo", "xpark"], 26.0, ROW_A)
+# place the sink diode alone at the row's left end, its resistor between the vss spine and the sinks' one
+place_at("xdiodn", 6.35, ROW_A)
+place_run(["xdiodo", "xdiodc", "xoffn", "xoffo", "xpark"], 32.18, ROW_A)
 place_run(["xclamp", "xrstn"], 90.0, ROW_A, gap=3.0)
 place_run(["xdrive", "xoffd", "xrstp"], 46.0, ROW_B, True)
-# The 4 um sink leg no longer fits beside the other legs, so it is placed alone at the row's left end.
+# place the sink leg alone at the row's left end, near the vbn trunk
 place_at("xlegn", 6.0, ROW_B, True)
 place_run(["xbias", "xlego", "xlegc", "xoffp"], 66.0, ROW_B, True)
 print("placed", len(devices), "transistors")

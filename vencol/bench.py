@@ -32,6 +32,8 @@ LINEAR = 0.15
 NOMINAL_STEP = 1.6e6 * 15e-9
 # reads of one bench that run side by side, one folder and one thread each
 WORKERS = 4
+# largest transient steps a read tries, each below the sequencer's 12 ns delay
+MAX_STEPS = (10e-9, 4e-9, 2e-9)
 # wake lengths of the sweep, in cycles, and of the settled reference
 WAKES = (5, 8, 10, 12, 15, 20, 30)
 
@@ -53,6 +55,7 @@ class Column:
         self.count = 0
         self.records = []
         self.search_reads = 0
+        self.largest_step = MAX_STEPS[0]
         self.lock = threading.Lock()
 
     @classmethod
@@ -150,13 +153,17 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         # after a sequencer event spoils the run; such a run is stopped at the
         # first report of it and the read is repeated with a finer step, as is
         # one that stopped with "timestep too small".
-        for max_step in (10e-9, 4e-9, 2e-9):
+        for max_step in [step for step in MAX_STEPS if step <= self.largest_step]:
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
             stalled = "timestep too small" in text.lower()
             if not (reversed_ or stalled):
                 break
+            # a corner that stalls at a step stalls at it in every read
+            if stalled:
+                with self.lock:
+                    self.largest_step = min(self.largest_step, max_step / 2)
             if self.echo:
                 what = "stepped back past an event" if reversed_ else "stopped on too small a step"
                 print(f"read {index}: {what} at a {max_step * 1e9:.0f} ns step", flush=True)
