@@ -408,7 +408,7 @@ place_at("xsinko", AXIS - Mos.width_of("xsinko") / 2, ROW_O, True)
 # place the bias, output and switch devices clear of each other's columns and of the trunks
 # place the sink diode alone at the row's left end, its resistor between the vss spine and the sinks' one
 place_at("xdiodn", 6.35, ROW_A)
-place_run(["xdiodo", "xdiodc", "xoffn", "xoffo", "xpark"], 32.18, ROW_A)
+place_run(["xdiodo", "xdiodc", "xoffn", "xoffo", "xpark"], 29.24, ROW_A)
 place_run(["xclamp", "xrstn"], 90.0, ROW_A, gap=3.0)
 place_run(["xdrive", "xoffd", "xrstp"], 46.0, ROW_B, True)
 # place the sink leg alone at the row's left end, near the vbn trunk
