@@ -9,9 +9,12 @@
 .param tint0=0 tint1=0 tint2=0 tint3=1.2 tint4=0 tint5=1.2 tint6=0
 .param twake0=0 twake1=0 twake2=1.2 twake3=0 twake4=1.2 twake5=0 twake6=0 twake7=0
 
+* A 10 ns step stops with "timestep too small" as the column wakes at ff_hot.
+.options reltol=1e-4 xtrtol=7
+
 .control
 save vdd#branch vdd pd_seq valid
-tran 10e-9 10e-6 0 10e-9 uic
+tran 10e-9 10e-6 0 4e-9 uic
 meas tran wake_start when v(pd_seq)=0.6 fall=1
 meas tran sleep_start when v(pd_seq)=0.6 rise=1 td=$&wake_start
 meas tran supply_active avg i(vdd) from=$&wake_start to=$&sleep_start

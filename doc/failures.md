@@ -62,6 +62,10 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **At ss_cold the column still woke in 3.0 us with a settled bias.** A probe of one read at tt on the schematic core showed the bias (iota) up within 0.3 us of release, but the OTA's cascode gate line (vcn) and folding-sink bias (vbn) taking about 0.8 us, because their legs of a few uA charge the 0.5 pF bypass and the long devices' gates. Until then the cascodes cannot pull out1 down, so the driver stays off while the output sink pulls vo to ground; vo drags col 300 mV below vref through the reset resistor, and the loop slews to the other rail before it settles near 1.4 us. Releasing the core's power-down 0.43 us after the rest (a delayed pd through the drivers) changed nothing: the same excursion followed the core's own release, so that change was not kept.
 
+**The OTA's own bias lines took 0.8 us to wake, so the column still woke in over 3 us at ss_cold.** The sink bias (vbn) and the cascode gate line (vcn) were fed by legs of 2.0 and 1.1 uA at tt, which charge the gates of the two 60 um by 4 um sinks (3.3 pF) and the 0.5 pF bypass. The tail follows iota at once, so until vbn is up the pair's current starves the fold, the driver stays off and the output sink pulls vo to ground. Fix: both legs carry four times their current (8.0 and 4.3 uA at tt) at 2 um length, into diodes four times as wide over a quarter of the resistance; vcn and the fold current stay within 4 mV and 0.2 uA of their old levels at every corner (operating point of the OTA on its bias block, schematic). At ss_cold col is within 0.1 mV of its settled level from 1.2 us after release instead of 1.9 us (probe of one read, schematic core), and the wake came to 2.0 us (wake bench, ss_cold, extracted core), where the 1.5 us reads are 0.2, 1.1 and 3.4 mV off at codes -63, 0 and +63. The change costs 18 uW at tt (237.5 against 219.7 uW, power bench) and leaves the power-down current at ff_hot where it was. The noise estimate is 0.81, 0.71 and 1.38 mV (noise bench), the OTA's phase margin 70.4, 64.8 and 78.4 degrees (ota_loop bench) and the drawn core's 70.1, 64.5 and 78.1 degrees (vencol_core, signed off).
+
+Tried on copies of the OTA with the schematic core and not kept: a sink-bias leg of six times the current changed the excursion only a little; half the output sink's bias current, so that vbo rises later, only moved the drag; and a ready signal that parked col at vref until vbn was up left vo 14 mV off at 1.0 us at ss_cold (42 mV without it) for seven more devices and no gain in the wake figure. What remains of the wake at ss_cold is iota's own 0.5 us and the tail rising ahead of vbn, which kicks col 50 mV up through the pair's gate capacitance.
+
 ## Drawn core
 
 **TM1.b notches at the capacitor straps.** The cmim cell insets its top plate by 0.305 um at an 18.25 um side, but not at 10 um. Fix: straps start from the cell's own top-plate box.
