@@ -1,0 +1,512 @@
+"""Real-number model of the column against its transistors."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from vencol import bench, measure, post
+from vencol.measure import MeasureError
+from vencol.reads import parse_record
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "vencol_column.sv"
+TESTBENCH = ROOT / "model" / "vencol_model_tb.sv"
+SEQUENCER_SOURCE = ROOT / "rtl" / "vencol_seq.sv"
+COLUMN = ROOT / "circuits" / "column.spice"
+# ideal output levels of the ramp reads, volts
+RAMP = (-0.12, -0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09, 0.12)
+RAMP_RELTOL = "1e-4"
+# bench bolometers and references, as in the read fixture
+PIXEL_SOURCE = 0.75
+BLIND_SOURCE = 0.15
+VREF = 0.45
+VCLAMP = 0.33
+DRAWN_CINT = 2e-12
+DRAWN_CC = 1e-12
+DRAWN_CH = 0.25e-12
+# cds levels, relative to vclamp, over which the divider is averaged
+CDS_SPAN = 0.13
+CURVE_POINTS = 9
+# cds levels of the buffer and divider, at least
+CDS_POINTS = 9
+
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"not a number in a block record: {line!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"not a finite number in a block record: {line!r}")
+    return value
+
+
+def parse_block_log(text):
+    """Block records of the model's decks, as lists of dicts by kind.
+
+    A line that starts with "model:" and does not parse fails.
+    """
+    kinds = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("model:"):
+            continue
+        words = line.split()[1:]
+        if len(words) < 3 or len(words) % 2 != 1:
+            raise MeasureError(f"garbled block record: {line!r}")
+        kind = words[0]
+        fields = dict(zip(words[1::2], words[2::2]))
+        if len(fields) != (len(words) - 1) // 2:
+            raise MeasureError(f"repeated field in a block record: {line!r}")
+        kinds.setdefault(kind, []).append({key: number(value, line) for key, value in fields.items()})
+    return kinds
+
+
+def one_field(records, kind, key):
+    values = [record[key] for record in records.get(kind, []) if key in record]
+    if len(values) != 1:
+        raise MeasureError(f"block records: {len(values)} values of {kind}.{key}, one expected")
+    return values[0]
+
+
+def need(records, kind, count, keys, at_least=False):
+    rows = records.get(kind, [])
+    if len(rows) < count if at_least else len(rows) != count:
+        raise MeasureError(f"block records: {len(rows)} {kind} records, {count} expected")
+    for row in rows:
+        missing = [key for key in keys if key not in row]
+        if missing:
+            raise MeasureError(f"block records: {kind} record lacks {', '.join(missing)}")
+    return rows
+
+
+def bolometer_siemens(temp_c):
+    return 1.0 / measure.bolometer_ohm(temp_c)
+
+
+def column_params(records, temp_c, codes):
+    """Model parameters from the column's operating points and transfers."""
+    params = {"temp_c": temp_c, "vref": VREF, "vclamp": VCLAMP,
+              "pixel_bias": PIXEL_SOURCE - VREF, "blind_bias": VREF - BLIND_SOURCE}
+
+    # input error over vo in each chop state
+    curve = need(records, "curve", 2 * CURVE_POINTS, ("state", "vo", "error", "into"))
+    states = {0: [], 1: []}
+    for row in curve:
+        if row["state"] not in states:
+            raise MeasureError(f"block records: chop state {row['state']} in the curve")
+        states[int(row["state"])].append(row)
+    for state, rows in states.items():
+        if len(rows) != CURVE_POINTS:
+            raise MeasureError(f"block records: {len(rows)} curve points in chop state {state}")
+        rows.sort(key=lambda row: row["vo"])
+    for index, (a, b) in enumerate(zip(states[0], states[1])):
+        params[f"curve_vo_{index}"] = 0.5 * (a["vo"] + b["vo"])
+        params[f"curve_err_a_{index}"] = a["error"]
+        params[f"curve_err_b_{index}"] = b["error"]
+
+    # pixel and blind branches in series with their row gates, and the dac by code
+    siemens = bolometer_siemens(temp_c)
+    rows = need(records, "dac", len(codes), ("code", "error", "into", "pixel", "blind", "off"))
+    biases = need(records, "bias", len(codes), ("code", "pixel_drop", "blind_drop"))
+    by_code = {}
+    for row, bias in zip(rows, biases):
+        code = int(row["code"])
+        if code in by_code or code != int(bias["code"]):
+            raise MeasureError(f"block records: code {code} repeated or out of step")
+        by_code[code] = (row, bias)
+    if sorted(by_code) != sorted(codes):
+        raise MeasureError(f"block records: codes {sorted(by_code)}, {sorted(codes)} expected")
+    row, bias = by_code[0]
+    if row["pixel"] <= 0 or row["blind"] <= 0:
+        raise MeasureError("block records: a bolometer carries no current")
+    params["pixel_series_ohm"] = bias["pixel_drop"] / row["pixel"] - 1.0 / siemens
+    params["blind_series_ohm"] = bias["blind_drop"] / row["blind"] - 1.0 / siemens
+    params["col_rest_a"] = row["off"]
+    for code, (row, _) in by_code.items():
+        dac = row["into"] - row["pixel"] + row["blind"] - row["off"]
+        params[f"dac_{'m' if code < 0 else 'p'}{abs(code)}"] = dac
+
+    # Cint and G / wu from the 100 kHz transfer at the bolometers' conductance and at half of it
+    transfer = need(records, "transfer", 2, ("scale", "farad", "loss"))
+    farad = {row["scale"]: row["farad"] for row in transfer}
+    if sorted(farad) != [0.5, 1.0]:
+        raise MeasureError("block records: the transfer lacks a conductance scale")
+
+    def branches(scale):
+        return (1.0 / (1.0 / (scale * siemens) + params["pixel_series_ohm"])
+                + 1.0 / (1.0 / (scale * siemens) + params["blind_series_ohm"]))
+
+    added = farad[1.0] - farad[0.5]
+    if added <= 0:
+        raise MeasureError(f"block records: the bolometers lower the integrator's capacitance ({added:.3g} F)")
+    wu = (branches(1.0) - branches(0.5)) / added
+    cint = farad[1.0] - branches(1.0) / wu
+    if cint <= 0:
+        raise MeasureError(f"block records: integrator capacitance {cint:.4g} F")
+    params["cint"] = cint
+    params["wu"] = wu
+
+    # cds divider and buffer
+    cds = need(records, "cds", CDS_POINTS, ("level", "output", "leak"), at_least=True)
+    cds.sort(key=lambda row: row["level"])
+    divider = need(records, "divider", len(cds), ("level", "ratio"))
+    inside = [row["ratio"] for row in divider if abs(row["level"]) <= CDS_SPAN]
+    if len(inside) < 3:
+        raise MeasureError("block records: too few cds levels inside the swing")
+    k = float(np.mean(inside))
+    if not 0 < k < 1:
+        raise MeasureError(f"block records: cds divider {k:.4g} out of range")
+    scale = cint / DRAWN_CINT
+    params["cc"] = DRAWN_CC * scale
+    params["ch"] = DRAWN_CH * scale
+    params["cp"] = params["cc"] / k - params["cc"] - params["ch"]
+    # the meter feeds cds what its leakage draws, so the floating node drifts the other way
+    middle = min(cds, key=lambda row: abs(row["level"]))
+    params["cds_leak_a"] = -middle["leak"]
+    for index, row in enumerate(cds):
+        params[f"buffer_in_{index}"] = VCLAMP + row["level"]
+        params[f"buffer_out_{index}"] = VCLAMP + row["output"]
+    return params
+
+
+def block_deck(name, header, netlist, codes=(0,)):
+    """A block deck of benches/ with the corner's header and netlist put in front."""
+    template = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, _, body = template.partition("\n")
+    body = body.replace("$CODES", " ".join(str(int(code)) for code in codes))
+    body = body.replace("$ROOT", str(ROOT))
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f"{bench.Column(ROOT, header, netlist, 27).core_include()}\n"
+            f".include {COLUMN}\n{body}")
+
+
+def run_deck(folder, name, text, limit_s=900):
+    """Runs one block deck in its own folder; returns its log, failing on any error."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        # Warnings go to stderr and would split a record line, so the two are read apart.
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                                errors="replace", capture_output=True, timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran past {limit_s} s") from None
+    log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
+    broken = [line for line in (result.stdout + "\n" + result.stderr).splitlines()
+              if re.match(r"\s*(Error|error)\b", line) or "aborted" in line
+              or "no such vector" in line or re.match(r"\s*meas\S* .* failed", line)
+              or "Timestep too small" in line]
+    if result.returncode != 0 or broken:
+        detail = broken[0].strip() if broken else f"exit {result.returncode}"
+        raise MeasureError(f"{name} failed ({detail}); see {log}")
+    return result.stdout
+
+
+def switch_params(records, params):
+    """Reset path and switch charges from the switch transient."""
+    reset = need(records, "reset", 1, ("ohm",))[0]
+    switch = need(records, "switch", 1, ("reset_step", "still_step", "first_group", "second_group"))[0]
+    clamp = need(records, "clamp", 1, ("step", "vo_step"))[0]
+    if reset["ohm"] <= 0:
+        raise MeasureError(f"block records: reset path of {reset['ohm']:.4g} Ohm")
+    cint = params["cint"]
+    # drift of vo in chop state a alone, from 150 ns to 590 ns
+    rate = switch["still_step"] / 440e-9
+    groups = [switch["first_group"] - rate * 300e-9, switch["second_group"] - rate * 400e-9]
+    k = params["cc"] / (params["cc"] + params["ch"] + params["cp"])
+    return {
+        "rrst": reset["ohm"],
+        "charge_reset": -cint * (switch["reset_step"] - rate * 50e-9),
+        "charge_chop_ab": -0.5 * cint * float(np.mean(groups)),
+        "charge_chop_ba": -0.5 * cint * float(np.mean(groups)),
+        "charge_clamp": params["cc"] / k * (clamp["step"] - k * clamp["vo_step"]),
+    }
+
+
+def wake_params(records):
+    """Time constants of the bias and the trim dac after power-down is released."""
+    wake = need(records, "wake", 1, ("tau_bias", "tau_dac"))[0]
+    for name in ("tau_bias", "tau_dac"):
+        if not 0 < wake[name] < 5e-6:
+            raise MeasureError(f"block records: wake {name} of {wake[name]:.3g} s")
+    return {"tau_bias": wake["tau_bias"], "tau_dac": wake["tau_dac"]}
+
+
+def write_params(path, params, source):
+    lines = [f"# vencol model parameters, written by vencol.model from {source}"]
+    lines += [f"{name} {value!r}" for name, value in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compile_model(folder):
+    """Builds the model with the sequencer and its read bench in Icarus."""
+    target = Path(folder) / "model_tb"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(MODEL), str(TESTBENCH),
+                             str(SEQUENCER_SOURCE)], text=True, capture_output=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return target
+
+
+def run_model(folder, reads, params_path=None, period_ns=None, limit_s=1800):
+    """Reads of the model, as read records in order.
+
+    reads holds dicts with code, dg, dgb, twake and tint; a read the model
+    does not print, or a line it garbles, fails.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = compile_model(folder)
+    listing = folder / "model_reads.txt"
+    listing.write_text("".join(
+        f"{int(read.get('code', 0))} {float(read.get('dg', 0.0))!r} {float(read.get('dgb', 0.0))!r}"
+        f" {int(read.get('twake', 20))} {int(read.get('tint', 40))}\n" for read in reads))
+    command = ["vvp", "-n", str(program), f"+reads={listing}"]
+    if params_path is not None:
+        command.append(f"+params={params_path}")
+    if period_ns is not None:
+        command.append(f"+period_ns={period_ns:g}")
+    try:
+        result = subprocess.run(command, cwd=folder, text=True, capture_output=True, timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"the model ran past {limit_s} s") from None
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in text or "error" in text.lower():
+        raise MeasureError(f"the model failed; see {folder / 'model.log'}")
+    records = [parse_record(line) for line in result.stdout.splitlines() if line.startswith("read:")]
+    if len(records) != len(reads):
+        raise MeasureError(f"the model printed {len(records)} reads of {len(reads)}")
+    summary = [line for line in result.stdout.splitlines() if line.startswith("model: reads")]
+    if len(summary) != 1:
+        raise MeasureError("the model printed no summary")
+    return records, summary[0]
+
+
+def agreement_mv(model_reads, transistor_reads):
+    """Largest |model - transistors| over reads of the same inputs, in mV."""
+    if not model_reads or len(model_reads) != len(transistor_reads):
+        raise MeasureError(f"agreement: {len(model_reads)} model reads against"
+                           f" {len(transistor_reads)} transistor reads")
+    worst = 0.0
+    keys = ("code", "dg", "dgb", "twake", "tint")
+    for ours, theirs in zip(model_reads, transistor_reads):
+        if any(ours[key] != theirs[key] for key in keys):
+            raise MeasureError(f"agreement: model read {ours} and transistor read {theirs} differ in input")
+        measure._finite([ours["out"], theirs["out"]], "agreement")
+        worst = max(worst, abs(ours["out"] - theirs["out"]))
+    return 1e3 * worst
+
+
+def ramp_gain_error_pct(reads, temp_c):
+    """Gain error of a ramp's least-squares slope against the drawn transfer."""
+    conductance = post.pixel_conductance(temp_c)
+    currents = [post.PIXEL_BIAS * conductance * read["dg"] for read in reads]
+    outputs = [read["out"] for read in reads]
+    measure._finite(currents + outputs, "ramp gain")
+    if len(set(currents)) < 2:
+        raise MeasureError("ramp gain: fewer than two inputs")
+    slope = float(np.polyfit(currents, outputs, 1)[0])
+    ideal = measure.ideal_gain_v_per_a(post.TINT, post.CC, post.CH, post.CINT)
+    return 100.0 * (slope / ideal - 1.0)
+
+
+def zero_read_mv(reads):
+    zero = [read for read in reads if read["dg"] == 0 and read["dgb"] == 0]
+    if len(zero) != 1:
+        raise MeasureError(f"{len(zero)} zero reads in the ramp, one expected")
+    return 1e3 * zero[0]["out"]
+
+
+def block_params(folder, header, netlist, codes, corner, limit_s=900):
+    """Runs the block decks side by side and writes the model's parameter file."""
+    decks = {"model_col": block_deck("model_col", header, netlist, codes),
+             "model_switch": block_deck("model_switch", header, netlist),
+             "model_wake": block_deck("model_wake", header, netlist)}
+    with ThreadPoolExecutor(2) as pool:
+        logs = list(pool.map(lambda item: run_deck(folder, *item, limit_s=limit_s), decks.items()))
+    records = parse_block_log("\n".join(logs))
+    params = column_params(records, post.corner_temp(), codes)
+    params.update(switch_params(records, params))
+    params.update(wake_params(records))
+    path = write_params(Path(folder) / "model_params.txt", params,
+                        f"the block decks {', '.join(decks)} at {corner}")
+    return params, path, records
+
+
+def block_figures(params, records):
+    """Block figures worth printing beside the agreement."""
+    siemens = bolometer_siemens(params["temp_c"])
+    g_col = (1.0 / (1.0 / siemens + params["pixel_series_ohm"])
+             + 1.0 / (1.0 / siemens + params["blind_series_ohm"]))
+    k = params["cc"] / (params["cc"] + params["ch"] + params["cp"])
+    levels = [params[f"curve_vo_{index}"] for index in range(CURVE_POINTS)]
+    errors = [params[f"curve_err_a_{index}"] for index in range(CURVE_POINTS)]
+    slopes = [abs((levels[i + 1] - levels[i]) / (errors[i + 1] - errors[i]))
+              for i in range(CURVE_POINTS - 1) if errors[i + 1] != errors[i]]
+    middle = CURVE_POINTS // 2
+    return {
+        "cds_divider": k,
+        "cint_pf": 1e12 * params["cint"],
+        "hold_x_pct": 100.0 * g_col / (params["wu"] * params["cint"]),
+        "ota_gain_min_db": 20.0 * math.log10(min(slopes)) if slopes else 1e9,
+        "ota_offset_uv": 1e6 * 0.5 * (params[f"curve_err_a_{middle}"] + params[f"curve_err_b_{middle}"]),
+        "reset_kohm": 1e-3 * params["rrst"],
+        "tau_bias_us": 1e6 * params["tau_bias"],
+        "tau_dac_us": 1e6 * params["tau_dac"],
+    }
+
+
+def run_agreement(workers=None):
+    """The model against the transistors over the ramp, at the corner signoff gives."""
+    if workers:
+        bench.WORKERS = workers
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+
+    # transistors: trim search, then the ramp at the kept code
+    column = bench.Column.from_environment(RAMP_RELTOL)
+    code = column.trim()
+    volt = bench.per_volt(column.temp)
+    column.read_many([dict(code=code, dg=level * volt) for level in RAMP])
+    column.log()
+    transistors = column.records[column.search_reads:]
+
+    # blocks at the same corner, then the model over the same inputs
+    params, path, records = block_params(folder, header, netlist, sorted({0, code}), corner)
+    print(f"model: parameters in {path}", flush=True)
+    ours, summary = run_model(folder / "model", transistors, path)
+    for theirs, mine in zip(transistors, ours):
+        print(f"model: dg {mine['dg']:+.6f} model {1e3 * mine['out']:+.3f} mV"
+              f" transistors {1e3 * theirs['out']:+.3f} mV", flush=True)
+
+    figures = {
+        "agree_mv": agreement_mv(ours, transistors),
+        "gain_error_pct": ramp_gain_error_pct(ours, column.temp),
+        "transistor_gain_error_pct": ramp_gain_error_pct(transistors, column.temp),
+        "offset_mv": zero_read_mv(ours),
+        "transistor_offset_mv": zero_read_mv(transistors),
+        "trim_code": float(code),
+    }
+    figures.update(block_figures(params, records))
+    return figures
+
+
+def run_chunks(folder, reads, params_path, size=32):
+    """Model reads in runs of at most one frame's rows, so every read has a pixel of its own."""
+    levels = []
+    for start in range(0, len(reads), size):
+        chunk, _ = run_model(Path(folder) / f"run{start // size:03d}", reads[start:start + size],
+                             params_path)
+        levels += chunk
+    return levels
+
+
+def model_trim(folder, params_path, codes):
+    """The code whose zero read on the model lies nearest zero."""
+    zero = run_chunks(folder, [dict(code=0)], params_path)[0]["out"]
+    guess = max(min(codes), min(max(codes), round(-zero / bench.NOMINAL_STEP)))
+    near = [code for code in codes if abs(code - guess) <= 2]
+    levels = run_chunks(folder, [dict(code=code) for code in near], params_path)
+    best = min(levels, key=lambda read: abs(read["out"]))
+    return int(best["code"]), best["out"]
+
+
+def run_records(frames=2, rows=32, frame_rate=50.0):
+    """Long records on the model alone: a duty-cycled frame and full linearity."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    temp = post.corner_temp()
+    codes = list(range(-63, 64))
+    # every code is its own operating point, so this deck runs for several minutes
+    params, path, records = block_params(folder, header, netlist, codes, corner, limit_s=3600)
+    print(f"model: parameters in {path}", flush=True)
+    code, zero = model_trim(folder / "trim", path, codes)
+    print(f"model: trim code {code} zero read {1e3 * zero:+.3f} mV", flush=True)
+    volt = bench.per_volt(temp)
+
+    # frames at 50 Hz, each row a pixel of its own, asleep between reads
+    scene = [0.12 * math.sin(2.0 * math.pi * row / rows) for row in range(rows)]
+    period_ns = 1e9 / (frame_rate * rows)
+    frame_reads = [dict(code=code, dg=level * volt) for _ in range(frames) for level in scene]
+    levels, summary = run_model(folder / "frame", frame_reads, path, period_ns=period_ns)
+    awake = re.search(r"awake_ns (\S+)", summary)
+    if not awake:
+        raise MeasureError(f"no awake time in the model's summary: {summary!r}")
+    awake_us = float(awake.group(1)) * 1e-3 / frames
+    for index, read in enumerate(levels):
+        print(f"model: frame {index // rows} row {index % rows} ideal {1e3 * scene[index % rows]:+8.3f} mV"
+              f" out {1e3 * read['out']:+8.3f} mV", flush=True)
+    repeat = max(abs(levels[index]["out"] - levels[index - rows]["out"])
+                 for index in range(rows, len(levels)))
+
+    # input ramp over full scale at the kept code
+    ramp_levels = [0.01 * step for step in range(-15, 16)]
+    ramp = run_chunks(folder / "ramp", [dict(code=code, dg=level * volt) for level in ramp_levels], path)
+    zero_read = [read for read in ramp if read["dg"] == 0][0]["out"]
+    currents = [post.PIXEL_BIAS * post.pixel_conductance(temp) * read["dg"] for read in ramp]
+    for level, read in zip(ramp_levels, ramp):
+        print(f"model: ramp ideal {1e3 * level:+8.3f} mV out {1e3 * read['out']:+8.3f} mV", flush=True)
+
+    # every code, its current offset by the pixel at the mean step so that the reads stay in range
+    step_a = (params["dac_p63"] - params["dac_m63"]) / 126.0
+    per_amp = 1.0 / (post.PIXEL_BIAS * post.pixel_conductance(temp))
+    sweep = run_chunks(folder / "codes", [dict(code=value, dg=-(value - code) * step_a * per_amp)
+                                          for value in codes], path)
+    outs = np.array([read["out"] for read in sweep])
+    lsb = float(np.polyfit(currents, [read["out"] for read in ramp], 1)[0]) * step_a
+    residue = outs / lsb
+    fit = np.polyfit(np.array(codes, dtype=float), residue, 1)
+    dac_inl = float(np.max(np.abs(residue - np.polyval(fit, codes))))
+    dac_dnl = float(np.max(np.abs(np.diff(residue) - fit[0])))
+    for value, read in zip(codes, sweep):
+        print(f"model: code {value:+d} out {1e3 * read['out']:+9.3f} mV", flush=True)
+
+    figures = {
+        "trim_code": float(code),
+        "zero_mv": 1e3 * zero,
+        "frame_awake_us": awake_us,
+        "frame_awake_pct": 100.0 * awake_us * 1e-6 * frame_rate,
+        "frame_repeat_mv": 1e3 * repeat,
+        "inl_pct": measure.inl_pct(currents, [read["out"] for read in ramp], zero_read),
+        "gain_error_pct": ramp_gain_error_pct([read for read in ramp
+                                               if abs(read["out"] - zero_read) <= 0.15], temp),
+        "code_step_mv": 1e3 * lsb,
+        "dac_inl_lsb": dac_inl,
+        "dac_dnl_lsb": dac_dnl,
+    }
+    figures.update(block_figures(params, records))
+    return figures
+
+
+def main(argv):
+    workers = None
+    records = len(argv) == 2 and argv[1] == "records"
+    if len(argv) == 3 and argv[1] == "--workers" and argv[2].isdigit() and int(argv[2]) > 0:
+        workers = int(argv[2])
+    elif len(argv) != 1 and not records:
+        print("usage: python3 -m vencol.model [--workers N | records]", file=sys.stderr)
+        return 2
+    try:
+        figures = run_records() if records else run_agreement(workers)
+    except (MeasureError, KeyError, OSError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
