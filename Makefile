@@ -69,7 +69,7 @@ crossings: rtl
 
 # tint 40, 42 and 43 and the halved tolerance at typical, recorded in sweeps/records.log
 records: rtl extract
-	signoff sim sweeps/records.toml tint ramp_half substrate_half trim_low trim_high --corner tt > sweeps/records.log 2>&1 || true
+	signoff sim sweeps/records.toml tint ramp_half substrate_half trim_low trim_high trim_zero --corner tt > sweeps/records.log 2>&1 || true
 
 # the model's long records at typical, recorded in sweeps/model_frame.log
 model-records: rtl extract

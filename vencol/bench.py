@@ -31,7 +31,10 @@ LINEAR = 0.15
 # output step of one code at the drawn gain and a 15 nA LSB
 NOMINAL_STEP = 1.6e6 * 15e-9
 # reads of one bench that run side by side, one folder and one thread each
-WORKERS = 4
+# signoff already runs a bench a core, and twelve reads sharing eight cores
+# took 28 % more CPU time each than one alone, so a bench reads one at a time
+# unless VENCOL_READ_WORKERS asks for more
+WORKERS = max(1, int(os.environ.get("VENCOL_READ_WORKERS", "1")))
 # largest transient steps a read tries, each below the sequencer's 12 ns delay
 MAX_STEPS = (10e-9, 4e-9, 2e-9)
 # wake lengths of the sweep, in cycles, and of the settled reference
@@ -295,7 +298,7 @@ def next_search_code(levels):
     if len(inside) == 1:
         near = inside[0]
         toward = -1 if levels[near] > 0 else 1
-        code = near + toward * max(2, round(abs(levels[near]) / NOMINAL_STEP))
+        code = near + toward * max(1, round(abs(levels[near]) / NOMINAL_STEP))
         code = max(-CODE_LIMIT, min(CODE_LIMIT, code))
         if code in levels:
             code = near - toward * 2
@@ -441,6 +444,7 @@ RUNS = {
     # a blind 3 % above or below the pixel puts the zero read past either end of full scale
     "trim_low": lambda column: run_trim_spread(column, 0.03),
     "trim_high": lambda column: run_trim_spread(column, -0.03),
+    "trim_zero": lambda column: run_trim_spread(column, 0.0),
 }
 
 

@@ -90,13 +90,13 @@ This builds everything (the sequencer, the core's layout and its extraction), ru
 
     make check
 
-While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, `make layout` draws the core into build/gds/core.gds, `make extract` extracts it, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install). Two longer runs are kept out of CI and their results are committed: `make crossings` runs each block's shortest bench at the crossings of the ranges into sweeps/crossings.md, and `make records` reads the column at tint 40, 42 and 43 and runs the ramp and substrate benches at half their tolerance into sweeps/records.log.
+While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, `make layout` draws the core into build/gds/core.gds, `make extract` extracts it, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install). Two longer runs are kept out of CI and their results are committed: `make crossings` runs each block's shortest bench at the crossings of the ranges into sweeps/crossings.md, and `make records` reads the column at tint 40, 42 and 43, runs the ramp and substrate benches at half their tolerance and the trim search from zero reads clipped at either end into sweeps/records.log, and `make model-records` runs the model over a 32-row frame at 50 Hz and over the whole range into sweeps/model_frame.log.
 
 ## How the benches read the column
 
-Every read is its own ngspice transient from sleep, driven by vencol/bench.py, because the pixel starts each read at substrate temperature and Icarus under d_cosim runs once a process. All reads of a bench share the header that signoff writes, with its seed, so a trim search and the reads after it keep one mismatch sample. Reads that do not depend on each other run side by side, four at a time, each in its own folder on one thread. The 10 MHz clock is a digital source that reaches only the sequencer; every other control input has 1 ns edges, and the sequencer's outputs reach the switches through kit cells. The drawn core enters every bench as its extraction, with each transistor's fingers merged back into one device (vencol/merge.py), which cuts the core from 315 devices to 35.
+Every read is its own ngspice transient from sleep, driven by vencol/bench.py, because the pixel starts each read at substrate temperature and Icarus under d_cosim runs once a process. All reads of a bench share the header that signoff writes, with its seed, so a trim search and the reads after it keep one mismatch sample. Each read runs in its own folder on one thread. signoff already runs one bench a core, so a bench takes its reads one at a time; `VENCOL_READ_WORKERS=4` lets reads that do not depend on each other run side by side while you work on one bench. The 10 MHz clock is a digital source that reaches only the sequencer; every other control input has 1 ns edges, and the sequencer's outputs reach the switches through kit cells. The drawn core enters every bench as its extraction, with each transistor's fingers merged back into one device (vencol/merge.py), which cuts the core from 315 devices to 35.
 
-Each bench that reads the column first finds its own trim code. From the read at code 0, a second code is placed by the nominal step of 24 mV a code, and the slope between the two gives the code that is read last and kept: three reads, or two when the slope lands on a code already read. A read outside +/-0.15 V may be clipped, so while the reads stay clipped the step toward zero doubles (16, 32 and 63 codes), a bracket of clipped reads is halved, and a column whose full code still reads clipped fails with the DAC's range named.
+Each bench that reads the column first finds its own trim code. From the read at code 0, a second code is placed by the nominal step of 24 mV a code, at least one code away, and the slope between the two gives the code that is read last and kept: three reads, or two when the slope lands on a code already read. A read outside +/-0.15 V may be clipped, so while the reads stay clipped the step toward zero doubles (16, 32 and 63 codes), a bracket of clipped reads is halved, and a column whose full code still reads clipped fails with the DAC's range named.
 
 | bench | what it runs | reads a corner | figure |
 |---|---|---|---|
@@ -104,7 +104,7 @@ Each bench that reads the column first finds its own trim code. From the read at
 | ramp | trim, then 17 rows in steps of 20 mV past +/-0.15 V | 20 | ramp.inl_pct over the reads within full scale |
 | substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 6 | substrate.rejection_db |
 | trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
-| wake | at codes -63, 0 and +63, a settled read (20 us wake) that places the pixel at +50 mV, then wakes of 5, 8, 10, 12, 15, 20 and 30 cycles | 27 to 30 | wake.settle_us |
+| wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (200 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
 | power | one read, then sleep | 1 | power.active_uw, power.pd_ua |
 | noise | .noise of the OTA at three output levels in each chop state, split before and after chopper 2, of the DAC at codes 0, 8, +63 and -63, of the buffer; folded by the read, with the chop sign for the chopped terms | | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
 | dac | DC currents at codes 0, +/-1 and +/-63 after a wake, and its noise at full code | | dac.lsb_na, dac.sign_match_pct, dac.step_p1_lsb, dac.step_m1_lsb |
@@ -112,6 +112,9 @@ Each bench that reads the column first finds its own trim code. From the read at
 | buffer_loop | loop gain at unity into 5 pF | | buffer_loop.pm_deg |
 | bias_start | pd release and supply ramps of 1 us and 1 ms | | bias_start.start_ratio |
 | core_loop | the drawn core alone, the same four loops (signoff/vencol_core.toml) | | core_loop.pm_deg |
+| model | block decks for the model's parameters, then trim and nine ramp reads on the transistors and the same reads on the model (model/vencol_column.sv in Icarus) | 11 to 12 | model.agree_mv |
+| seq_bench | the sequencer's self-checking bench around the model, and its reset test with every input unknown, in Icarus | | seq_bench.failures, seq_bench.unknown_outputs |
+| seq_flow | the sequencer through the kit's stock OpenROAD flow (flow/seq_flow.sh), timed at the cells' slow and fast corners with a 5 % derate | | seq_flow.route_violations, seq_flow.setup_slack_ns, seq_flow.hold_slack_ns |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so. The folding integrates each density against the read's window: uniform over the integration for the terms after chopper 2, and signed cycle by cycle by the chop pattern for the terms before it, so an offset or a flicker density ahead of chopper 2 folds to nearly nothing at an even tint. Chopper 1 also moves the pair's gate capacitance between col and vref at every toggle; its kT/C charge is a term of its own.
 
@@ -119,4 +122,4 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 - doc/design_review.rst: the cases that the plan was reviewed against, with their fixes and the benches that show them.
 - doc/failures.md: each design failure met, with its cause and fix.
-- doc/datasheet.md: the user's guide, with the main curves and the layout.
+- doc/datasheet.md: the user's guide, with the results by corner, the trim range, the main curves (transfer and INL, noise by term and code, wake, the OTA's loop gain), the layout and what changed from the published design.
