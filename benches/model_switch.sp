@@ -52,7 +52,7 @@ iinject 0 col dc 0 ac 0
 * start the bias core at its running point
 .nodeset v(xcolumn.xbias.nb)=0.3 v(xcolumn.xbias.pb)=0.7
 
-.options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-15
+.options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 let supply = 0

@@ -43,6 +43,7 @@ module vencol_column (
   real charge_reset = 0.0;
   real charge_chop_ab = 0.0;
   real charge_chop_ba = 0.0;
+  real chop_gain = 1.0;
   int  curve_points = 0;
   real curve_vo [0:Points-1];
   real curve_err_a [0:Points-1];
@@ -143,6 +144,7 @@ module vencol_column (
       else if (name == "charge_reset") charge_reset = value;
       else if (name == "charge_chop_ab") charge_chop_ab = value;
       else if (name == "charge_chop_ba") charge_chop_ba = value;
+      else if (name == "chop_gain") chop_gain = value;
       else if (name == "cc") cc = value;
       else if (name == "ch") ch = value;
       else if (name == "cp") cp = value;
@@ -276,8 +278,10 @@ module vencol_column (
     if (!rst) begin
       if (was_rst) charge += charge_reset;
       if (chop != was_chop) charge += chop ? charge_chop_ab : charge_chop_ba;
+      // Scale by the chopped integrator's gain against one chop state, since
+      // the col node rings after each toggle and loses part of the current.
       x = (wu > 0.0) ? g_col / (wu * bias * cint) : 0.0;
-      charge += i_col * dt / (1.0 + x);
+      charge += chop_gain * i_col * dt / (1.0 + x);
       vo = vref + err - (charge - col_cap * err) / cint;
       vo = vref + ota_error(vo, chop) - (charge - col_cap * ota_error(vo, chop)) / cint;
     end else begin

@@ -212,24 +212,57 @@ def run_deck(folder, name, text, limit_s=900):
 
 
 def switch_params(records, params):
-    """Reset path and switch charges from the switch transient."""
+    """Reset path and the reset and clamp charges from the switch transient."""
     reset = need(records, "reset", 1, ("ohm",))[0]
-    switch = need(records, "switch", 1, ("reset_step", "still_step", "first_group", "second_group"))[0]
+    switch = need(records, "switch", 1, ("reset_step", "still_step"))[0]
     clamp = need(records, "clamp", 1, ("step", "vo_step"))[0]
     if reset["ohm"] <= 0:
         raise MeasureError(f"block records: reset path of {reset['ohm']:.4g} Ohm")
     cint = params["cint"]
     # drift of vo in chop state a alone, from 150 ns to 590 ns
     rate = switch["still_step"] / 440e-9
-    groups = [switch["first_group"] - rate * 300e-9, switch["second_group"] - rate * 400e-9]
     k = params["cc"] / (params["cc"] + params["ch"] + params["cp"])
     return {
         "rrst": reset["ohm"],
         "charge_reset": -cint * (switch["reset_step"] - rate * 50e-9),
-        "charge_chop_ab": -0.5 * cint * float(np.mean(groups)),
-        "charge_chop_ba": -0.5 * cint * float(np.mean(groups)),
         "charge_clamp": params["cc"] / k * (clamp["step"] - k * clamp["vo_step"]),
     }
+
+
+def chop_params(records, params, code):
+    """Gain and charge per toggle of the chopped integrator against state a alone.
+
+    Each pattern's slope over the injected current gives its gain, and its
+    step at no injection its drift. The ratio of the chopped slope to the
+    still one is the gain the toggles keep, and what the chopped drift has
+    beyond the still drift, so scaled, is the toggles' charge.
+    """
+    rows = need(records, "chop", 4, ("code", "toggles", "inject", "span", "step"))
+    patterns = {}
+    for row in rows:
+        if int(row["code"]) != code:
+            raise MeasureError(f"block records: chop run at code {row['code']:g}, {code} expected")
+        if row["span"] <= 0:
+            raise MeasureError(f"block records: chop span of {row['span']:.3g} s")
+        patterns.setdefault(int(row["toggles"]), []).append(row)
+    if sorted(patterns) != [0, max(patterns)] or max(patterns) <= 0:
+        raise MeasureError(f"block records: chop runs with {sorted(patterns)} toggles, 0 and more expected")
+    fits = {}
+    for toggles, pair in patterns.items():
+        if len(pair) != 2 or pair[0]["inject"] == pair[1]["inject"]:
+            raise MeasureError(f"block records: the chop runs with {toggles} toggles lack two currents")
+        low, high = sorted(pair, key=lambda row: row["inject"])
+        slope = (high["step"] - low["step"]) / (high["inject"] - low["inject"])
+        drift = low["step"] - slope * low["inject"]
+        if slope >= 0:
+            raise MeasureError(f"block records: vo rises with the current into col ({slope:.3g} V/A)")
+        fits[toggles] = (slope, drift)
+    toggles = max(fits)
+    gain = fits[toggles][0] / fits[0][0]
+    if not 0.9 < gain < 1.1:
+        raise MeasureError(f"block records: chopped gain {gain:.4g} of the still one")
+    charge = -params["cint"] * (fits[toggles][1] - gain * fits[0][1]) / toggles
+    return {"chop_gain": gain, "charge_chop_ab": charge, "charge_chop_ba": charge}
 
 
 def wake_params(records):
@@ -328,16 +361,34 @@ def zero_read_mv(reads):
     return 1e3 * zero[0]["out"]
 
 
-def block_params(folder, header, netlist, codes, corner, limit_s=900):
-    """Runs the block decks side by side and writes the model's parameter file."""
+def quiet_code(records):
+    """The code of the dac records whose current into col lies nearest zero."""
+    rows = need(records, "dac", 1, ("code", "into"), at_least=True)
+    return int(min(rows, key=lambda row: abs(row["into"]))["code"])
+
+
+def block_params(folder, header, netlist, codes, corner, code=None, limit_s=900):
+    """Runs the block decks side by side and writes the model's parameter file.
+
+    The chopped integrator runs at code, or else at the code that leaves col
+    the least current, so that vo swings about vref as in the reads; that
+    code is known only once model_col has run.
+    """
     decks = {"model_col": block_deck("model_col", header, netlist, codes),
              "model_switch": block_deck("model_switch", header, netlist),
              "model_wake": block_deck("model_wake", header, netlist)}
+    if code is not None:
+        decks["model_chop"] = block_deck("model_chop", header, netlist, (code,))
     with ThreadPoolExecutor(2) as pool:
         logs = list(pool.map(lambda item: run_deck(folder, *item, limit_s=limit_s), decks.items()))
+    if code is None:
+        code = quiet_code(parse_block_log("\n".join(logs)))
+        decks["model_chop"] = block_deck("model_chop", header, netlist, (code,))
+        logs.append(run_deck(folder, "model_chop", decks["model_chop"], limit_s=limit_s))
     records = parse_block_log("\n".join(logs))
     params = column_params(records, post.corner_temp(), codes)
     params.update(switch_params(records, params))
+    params.update(chop_params(records, params, code))
     params.update(wake_params(records))
     path = write_params(Path(folder) / "model_params.txt", params,
                         f"the block decks {', '.join(decks)} at {corner}")
@@ -362,6 +413,7 @@ def block_figures(params, records):
         "ota_gain_min_db": 20.0 * math.log10(min(slopes)) if slopes else 1e9,
         "ota_offset_uv": 1e6 * 0.5 * (params[f"curve_err_a_{middle}"] + params[f"curve_err_b_{middle}"]),
         "reset_kohm": 1e-3 * params["rrst"],
+        "chop_gain_pct": 100.0 * (params["chop_gain"] - 1.0),
         "tau_bias_us": 1e6 * params["tau_bias"],
         "tau_dac_us": 1e6 * params["tau_dac"],
     }
@@ -384,7 +436,7 @@ def run_agreement(workers=None):
     transistors = column.records[column.search_reads:]
 
     # blocks at the same corner, then the model over the same inputs
-    params, path, records = block_params(folder, header, netlist, sorted({0, code}), corner)
+    params, path, records = block_params(folder, header, netlist, sorted({0, code}), corner, code)
     print(f"model: parameters in {path}", flush=True)
     ours, summary = run_model(folder / "model", transistors, path)
     for theirs, mine in zip(transistors, ours):

@@ -154,8 +154,8 @@ A read is too short to show a whole frame, so the real-number model (model/venco
 | time awake in a 32-row frame at 50 Hz (each row a read, then power-down) | 246.4 us, 1.23 % of the 20 ms frame |
 | change of a row's read from one frame to the next, from the pixel's heat left after 20 ms | up to 1.64 mV |
 | INL over the input ramp, -0.12 to +0.12 V ideal | 0.0087 % of 0.15 V |
-| gain error over that ramp | -8.71 % |
-| trim DAC over every code, read through the column | 21.9 mV a code, INL 2.18 LSB, DNL 0.20 LSB |
+| gain error over that ramp | -9.04 % |
+| trim DAC over every code, read through the column | 21.8 mV a code, INL 2.18 LSB, DNL 0.20 LSB |
 
 Each pixel heats by about 25 mK in a read and cools with a 10 ms time constant, so 13.5 % of that heat is left when the frame comes back to it. Rows of the same scene therefore read higher in the second frame than in the first, by up to the 1.64 mV above; the record holds two frames, and the geometric sum of 13.5 % a frame puts the excess of later frames near 1.9 mV. If you need the first frame to match the others, run a few frames before you use the data.
 
