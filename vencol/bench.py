@@ -335,7 +335,10 @@ def run_column(column):
     return post.column_figures(column.log(), column.temp)
 
 
-def run_ramp(column, reads=17, step_volts=0.02):
+# Fifteen reads, the fewest that the INL may take, spaced so that the ends lie
+# near full scale once the column's 6 to 16 % of gain loss is taken off; ramp
+# reads at the tight tolerance cost twice a search read.
+def run_ramp(column, reads=15, step_volts=0.0215):
     code = column.trim()
     step = step_volts * per_volt(column.temp)
     middle = reads // 2

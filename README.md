@@ -101,7 +101,7 @@ Each bench that reads the column first finds its own trim code. From the read at
 | bench | what it runs | reads a corner | figure |
 |---|---|---|---|
 | column | trim, then a zero, a +delta and a -delta row (about +/-0.1 V) | 6 | column.gain_error_pct against Tint Cc / ((Cc + Ch) Cint) |
-| ramp | trim, then 17 rows in steps of 20 mV past +/-0.15 V | 20 | ramp.inl_pct over the reads within full scale |
+| ramp | trim, then 15 rows in steps of 21.5 mV of the ideal transfer, to +/-0.15 V | 17 to 18 | ramp.inl_pct over the reads within full scale (at least 15) |
 | substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 6 | substrate.rejection_db |
 | trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
 | wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (200 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
