@@ -299,10 +299,14 @@ def plot_wake(path, spec=SPEC, corner="tt"):
     records = bench_records("wake", corner, spec)
     curves = []
     for code in sorted({r["code"] for r in records}):
-        group = [r for r in records if r["code"] == code and 5 <= r["twake"] <= 30]
+        # the sweep shares the settled read's pixel step; other steps only walked the pixel
         settled = [r for r in records if r["code"] == code and r["twake"] == 200]
-        if not group or not settled:
-            raise MeasureError(f"wake {corner}: code {code:+.0f} lacks its sweep or its 20 us read")
+        if not settled:
+            raise MeasureError(f"wake {corner}: code {code:+.0f} lacks its 20 us read")
+        group = sorted((r for r in records if r["code"] == code and r["dg"] == settled[-1]["dg"]
+                        and 5 <= r["twake"] <= 30), key=lambda r: r["twake"])
+        if len(group) < 2:
+            raise MeasureError(f"wake {corner}: code {code:+.0f} lacks its sweep")
         curves.append((code, group, settled[-1]["out"]))
     netlist = core_netlist(Path(spec) / "wake" / corner)
     plt = _pyplot()

@@ -22,31 +22,32 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.35 | -21.3 | -6.51 | open at ss_cold |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0106 | 0.425 | 0.0256 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 64.8 | 58.3 | 67.6 | met |
-| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -9.26 to +10.3 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.339 to +0.051 | | | reported |
-| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.639 | 0.559 | 1.24 | open at ff_hot |
-| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.639 | 0.559 | 1.24 | open at ff_hot |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | 3.0 | none: 3 us still outside 1 mV | 2.0 | open at tt and ss_cold |
-| active power | power.active_uw | 250 or less at tt | 209 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.18 | stretch, missed |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.5 | 64.9 | 78.4 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.33 | -15.8 | -6.51 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0060 | 0.0114 | 0.0344 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 70.8 | 66.7 | 68.1 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.814 | 0.705 | 1.38 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.814 | 0.705 | 1.38 | open at ff_hot |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met; stretch met at ff_hot |
+| active power | power.active_uw | 250 or less at tt | 237 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.21 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
 | buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
 | bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
+| model agreement | model.agree_mv | 2 or less | 0.49 | 0.44 | 0.82 | met |
+| sequencer bench and reset test | seq_bench.failures, seq_bench.unknown_outputs | 0 | 0, 0 | | | met |
+| sequencer flow | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, 0 or more, 0 or more | 0, 76.9, 0.165 | | | met |
 | trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
 | trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | 0.09 | 0.65 | -1.16 | met |
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
-| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 69.9 | 64.2 | 77.8 | met, with DRC and LVS clean |
-| model agreement | model.agree_mv | 2 or less | | | | not built |
-| sequencer bench, reset test, flow | seq_bench, seq_flow | | | | | not built |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
-The figures come from one run of `.ci/run` on a clean clone, which ran `signoff run` on both configurations. Every figure but the noise is on the extracted core; the dac, buffer and bias rows are on their schematics. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch. The input offset before trim fell from -1.95 to +2.41 mV (mean -/+ 3 sigma) in the unchopped first cut to -0.34 to +0.05 mV, because the chopper takes the pair's offset out of the zero-code read.
+The figures come from one run of `.ci/run` on a clean clone of commit 3ec8088, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 150 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
 
-That run took 49.4 minutes on 8 cores and 297 core-minutes (user and system time), and a second clean-clone run of the same code, with this list of open rows, took 43.7 minutes and 306 core-minutes and ended SIGNOFF OPEN for vencol and SIGNOFF PASS for vencol_core. Both are over the 180 core-minutes that a 2-core machine allows, because at ss_cold most reads step back past a sequencer event and run again at a 1 ns step (signoff/pending).
+That run took 30.3 minutes on 8 cores and 187 core-minutes (user and system time), against the 180 core-minutes that a 2-core machine allows (signoff/pending). Its 262 column reads took 164 minutes of that, by the times of their logs: the ramp and wake benches 47 each (the ramp's reads run at reltol 1e-5 and cost about twice a search read), the trim bench 32, the model bench's reads 17, the substrate bench 13 and the column bench 8.
 
-Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met), and sweeps/records.log the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch) and the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt).
+Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges, run on the design before the OTA's bias legs and the bias bypass were changed; sweeps/records.log holds the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch), the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt, on the same earlier design), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 

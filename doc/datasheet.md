@@ -51,48 +51,47 @@ chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are co
 
 ## Results
 
-The figures come from two runs:
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 3ec8088 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
 
-- Run A is the whole `signoff run signoff/vencol.toml` of `.ci/run` on a clean clone that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
-- Run B is single benches run later on the design as it now stands, with `signoff sim signoff/vencol.toml BENCH --corner CORNER`: noise and dac at all three corners, ota_loop at tt.
+On the extracted core (every column bench, the model bench's transistor reads, ota_loop and core_loop), with the other blocks as schematics:
 
-On the extracted core (every column bench, ota_loop and core_loop), with the other blocks as schematics:
+| row | bench and figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.33 | -15.8 | -6.51 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0060 | 0.0114 | 0.0344 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 70.8 | 66.7 | 68.1 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met |
+| active power | power.active_uw | 250 or less at tt | 237 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.21 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
+| model agreement | model.agree_mv | 2 or less | 0.49 | 0.44 | 0.82 | met |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
-| row | bench and figure | limit | run | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | A | -9.35 | -21.3 | -6.51 | open at ss_cold |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | A | 0.0106 | 0.425 | 0.0256 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | A | 64.8 | 58.3 | 67.6 | met |
-| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | A | -9.26 to +10.3 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | A | -0.339 to +0.051 | | | reported |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | A | 3.0 | none within 3 us | 2.0 | open at tt and ss_cold |
-| active power | power.active_uw | 250 or less at tt | A | 209 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | A | | | 1.18 | stretch, missed |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | A | 70.5 | 64.9 | 78.4 | met |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | B | 70.2 | not run | not run | met at tt |
-| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | A | 69.9 | 64.2 | 77.8 | met, with DRC and LVS clean |
+On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks), and for the logic:
 
-On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks):
+| row | bench and figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.814 | 0.705 | 1.38 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.814 | 0.705 | 1.38 | open at ff_hot |
+| buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
+| bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
+| trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
+| trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | 0.09 | 0.65 | -1.16 | met |
+| trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
+| sequencer bench and reset test (model, Icarus) | seq_bench.failures, seq_bench.unknown_outputs | 0 | 0, 0 | | | met |
+| sequencer flow (slow and fast cell corners, 5 % derate) | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, 0 or more, 0 or more | 0, 76.9 ns, 0.165 ns | | | met |
 
-| row | bench and figure | limit | run | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | B | 0.839 | 0.699 | 1.46 | open at ff_hot |
-| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | B | 0.839 | 0.699 | 1.46 | open at ff_hot |
-| buffer phase margin | buffer_loop.pm_deg | 60 or more | A | 70.0 | 74.4 | 65.3 | met |
-| bias start-up | bias_start.start_ratio | 0.99 or more | A | 1.00 | 1.00 | 1.00 | met |
-| trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | A and B | 15.0 | 13.9 | 17.4 | met |
-| trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | A and B | 0.09 | 0.65 | -1.16 | met |
-| trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | A and B | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
-
-Run A gave a readout noise of 0.639, 0.559 and 1.24 mV at tt, ss_cold and ff_hot. Run B, on the later design, gives more, and the ff_hot row is open in both. Run A has no figure for the model's agreement, the sequencer bench with its reset test, or the sequencer flow. Rows marked open stand in signoff/pending with their reason.
+The readout noise at ff_hot is open, and stands in signoff/pending with its analysis: the PMOS input pair's white noise alone gives 0.97 mV there through the 6.3 kOhm bolometers.
 
 ## Transfer
 
 The CDS output is out - vclamp = k Q / Cint, where Q is the charge of the difference current over the integration and k = Cc / (Cc + Ch + Cp). From the drawn values (Cc = 1 pF, Ch = 0.25 pF, Cint = 2 pF) the ideal transfer is 1.6 mV per nA at 4 us, so a warmer pixel reads positive and full scale is +/-100 nA. The measured transfer is lower, mainly because the bolometers' conductance G loads the virtual ground. The integrator loses G / (wu Cint) of its gain, where wu is the OTA's unity-gain frequency, and the CDS node's parasitic capacitance Cp costs a few per cent more.
 
-![CDS transfer and its deviation from a straight line at three corners (ramp bench, run A, extracted core)](ramp.png)
+![CDS transfer and its deviation from a straight line at three corners (ramp bench, extracted core)](ramp.png)
 
-At ss_cold the ramp's residue is jagged at about +/-0.6 mV, while tt and ff_hot stay within 0.05 mV. Reads there ran at different time steps after stepping back past a sequencer event, and the column's bias was still settling.
+The residue stays within 0.06 mV at every corner.
 
 ## Trim
 
@@ -102,15 +101,15 @@ Because the first stage is chopped, the amplifier's own offset no longer reaches
 
 ### Trim range
 
-The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given below in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)). The DAC spans 63 LSB each way, and the column's own offset before trim takes part of it first. The LSB of each corner stands for its temperature, from the dac bench of run B. The offset is the worse end of the input offset before trim of run A (0.339 mV at col, mean -/+ 3 sigma at tt), which the two bolometers' conductance turns into a current. It was measured at tt only and is taken as the same voltage at the other temperatures.
+The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given below in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)). The DAC spans 63 LSB each way, and the column's own offset before trim takes part of it first. The LSB of each corner stands for its temperature, from the dac bench of the run above. The offset is the worse end of the input offset before trim in that run (0.267 mV at col, mean -/+ 3 sigma at tt), which the two bolometers' conductance turns into a current. It was measured at tt only and is taken as the same voltage at the other temperatures.
 
 | temperature | corner | LSB (nA) | 63 LSB (nA) | bolometer current (uA) | offset before trim (nA) | spread (%) |
 |---|---|---|---|---|---|---|
-| 27 C | tt | 15.0 | 946 | 15.00 | 34 | 6.08 |
-| -20 C | ss_cold | 13.9 | 878 | 5.86 | 13 | 14.76 |
-| 85 C | ff_hot | 17.4 | 1099 | 47.85 | 108 | 2.07 |
+| 27 C | tt | 15.0 | 946 | 15.00 | 27 | 6.13 |
+| -20 C | ss_cold | 13.9 | 878 | 5.86 | 10 | 14.81 |
+| 85 C | ff_hot | 17.4 | 1099 | 47.85 | 85 | 2.12 |
 
-The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %, so a pixel must match its blind within +/-2.07 % for the column to trim it at 85 C. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved. `make plots` prints this table from a whole run, using `trim_spread_pct` in vencol/plots.py.
+The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %, so a pixel must match its blind within +/-2.12 % for the column to trim it at 85 C. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved. `make plots` prints this table from a whole run, using `trim_spread_pct` in vencol/plots.py.
 
 ## Noise
 
@@ -127,23 +126,23 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | DAC | the trim DAC with its reference, at codes 0, +8, +63 and -63 |
 | total | all of the above in quadrature, at each code |
 
-![Readout noise by term and trim code at three corners (noise bench, run B, OTA schematic)](noise.png)
+![Readout noise by term and trim code at three corners (noise bench, OTA schematic)](noise.png)
 
-At tt and ss_cold the broadband term leads and every total is within 1 mV. At ff_hot the bolometers' conductance is 3.2 times larger, so the OTA's terms grow with it and the total reaches 1.46 mV. The DAC adds 0.2 to 0.27 mV at every code but 0, where it is silent.
+At tt and ss_cold the broadband term leads and every total is within 1 mV. At ff_hot the bolometers' conductance is 3.2 times larger, so the OTA's terms grow with it and the total reaches 1.38 mV. The DAC adds 0.2 to 0.27 mV at every code but 0, where it is silent.
 
 ## Wake-up
 
 After a read the column powers down. A read begins with twake cycles of wake, in which the bias, the OTA, the trim DAC and the reset loop settle, and the row gate closes for the last 5 of them.
 
-![Read against wake length at codes -63, 0 and +63 (wake bench, run A, tt, extracted core)](wake.png)
+![Read against wake length at codes -63, 0 and +63 (wake bench, tt, extracted core)](wake.png)
 
-The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 20 us wake, at codes -63, 0 and +63. In run A it is 3.0 us at tt and 2.0 us at ff_hot, while at ss_cold even a 3 us wake reads more than 1 mV from the settled read. Run A was above the 2 us limit there because the bypass capacitor on the OTA's bias line charges slowly at wake. At tt a twake of 30 cycles settled in run A, and at ss_cold none of the bench's wakes up to 30 cycles did.
+The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 20 us wake, at codes -63, 0 and +63. It is 1.2 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot (wake bench, extracted core). The OTA's bias lines come up within about 0.3 us of release at tt, and what remains is the reset loop's recovery from the tail rising ahead of the folding sinks, longest at ss_cold, where the bias itself takes 0.5 us. Use a twake of 20 cycles or more (2 us) at any corner.
 
 ## Stability
 
 The OTA's loop is measured with the drawn core in the column's surroundings (Cint, col with its 31 unselected row gates, the 2 pF load), integrating and in reset, in both chop states. The phase margin is taken at the upper unity crossing, near 20 MHz. The integrating loop also crosses unity near 240 Hz, where the integrator's feedback factor rises from zero.
 
-![OTA loop gain, integrating and in reset, in both chop states (ota_loop bench, run B, tt, extracted core)](ota_loop.png)
+![OTA loop gain, integrating and in reset, in both chop states (ota_loop bench, tt, extracted core)](ota_loop.png)
 
 ## Frame and duty cycle (model)
 

@@ -30,6 +30,15 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **The trim search stopped with "the DAC moves the output the wrong way" on a column whose zero read was clipped.** Its second read, 16 codes away, was still clipped, so the slope between the two reads was wrong. Fix: a clipped read only tells on which side zero lies, so the step toward zero doubles (16, 32, 63 codes) while the reads stay clipped, a bracket of clipped reads is halved, and the slope comes from two reads inside full scale; a column whose full code still reads clipped fails with the DAC's range named. A start inside full scale now takes three reads, the second placed by the nominal step of 24 mV a code.
 
+**A whole clean-clone .ci/run took 306 core-minutes, against 180.** Most reads at ss_cold ran again at a 1 ns step after stepping back past a sequencer event. The attempts, each a whole .ci/run on a clean clone:
+
+| attempt | change | core-minutes | wall (8 cores) |
+|---|---|---|---|
+| 1 | the sequencer's 12 ns delay and a 10 ns largest step (the entry above), the model bench added | 222 | 38.4 min |
+| 2 | a bench's reads one at a time, since signoff already runs one bench a core (twelve copies of one read on eight cores took 28 % more CPU time each than one alone: 63 s against 49 s); the trim search's second code one code away at least (2.0 reads a sample instead of 2.4); a ramp of 15 reads spaced to full scale instead of 17 | 187 | 30.3 min |
+
+Attempt 1 ran while two other simulations shared the machine. In attempt 2 the 262 column reads took 164 of the 187 core-minutes by the times of their logs: ramp and wake 47 each, trim 32, the model bench's reads 17, substrate 13 and column 8. A ramp read at reltol 1e-5 takes 23 507 Newton iterations against about 12 500 for a read at 1e-4, and spends 8 % of its time points in the power-up from zero before the read starts. Not fixed: see signoff/pending.
+
 ## Integrator
 
 **The first OTA lost gain at ff_hot (59 dB) and missed 1e9 rad/s.** Its NMOS second stage set the first-stage output near 0.3 V and squeezed the NMOS cascode and mirror into their low-Vds region, where sg13_lv NMOS devices have an intrinsic gain of only 20 to 35. Fix: a folded-cascode first stage into a PMOS second-stage driver, which puts the first-stage output near 0.75 V.
