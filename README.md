@@ -47,7 +47,7 @@ The figures come from one run of `.ci/run` on a clean clone of commit 3ec8088, w
 
 That run took 30.3 minutes on 8 cores and 187 core-minutes (user and system time), against the 180 core-minutes that a 2-core machine allows (signoff/pending). Its 262 column reads took 164 minutes of that, by the times of their logs: the ramp and wake benches 47 each (the ramp's reads run at reltol 1e-5 and cost about twice a search read), the trim bench 32, the model bench's reads 17, the substrate bench 13 and the column bench 8.
 
-Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met, on the design of that run); sweeps/records.log holds the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch), the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt, on the same earlier design), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
+Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch), the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt, on the same earlier design), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 
