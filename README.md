@@ -11,7 +11,7 @@ vencol is one column of an uncooled long-wave infrared microbolometer readout, d
                         code[6:0]                                                  [clamp] [Ch] [bleed]
                                                                                     vclamp
  bias (beta multiplier, rppd, start-up, pd) feeds the OTA, the DAC and the buffer
- sequencer (clk, rst_n, read, tint[6:0], twake[7:0]) drives pd, rst, clamp, sel and valid through kit-cell drivers
+ sequencer (clk, rst_n, read, tint[6:0], twake[7:0]) drives pd, rst, clamp, sel and chop through kit-cell drivers, and flags valid
 ```
 
 The CDS output is out - vclamp = k Q / Cint with k = Cc / (Cc + Ch + Cp), about 1.5 mV per nA of difference current at Tint = 4 us. A warmer pixel reads positive. Full scale is +/-0.15 V.
@@ -43,9 +43,9 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
 | drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
-The figures come from one run of `.ci/run` on a clean clone of commit 3ec8088, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 150 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
+The figures come from a run of `.ci/run` on a clean clone of commit 3ec8088, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 150 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
 
-That run took 30.3 minutes on 8 cores and 187 core-minutes (user and system time), against the 180 core-minutes that a 2-core machine allows (signoff/pending). Its 262 column reads took 164 minutes of that, by the times of their logs: the ramp and wake benches 47 each (the ramp's reads run at reltol 1e-5 and cost about twice a search read), the trim bench 32, the model bench's reads 17, the substrate bench 13 and the column bench 8.
+That run took 30.3 minutes on 8 cores and 187 core-minutes (user and system time). The last clean-clone run, of commit 434647a, whose circuits, benches and tests are the same and whose figures came out identical, took 38.8 minutes and 238 core-minutes on the same machine with nothing else running. Both are over the 180 core-minutes that a 2-core machine allows (signoff/pending). Its 262 column reads took 164 minutes of that, by the times of their logs: the ramp and wake benches 47 each (the ramp's reads run at reltol 1e-5 and cost about twice a search read), the trim bench 32, the model bench's reads 17, the substrate bench 13 and the column bench 8.
 
 Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch), the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt, on the same earlier design), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
 
