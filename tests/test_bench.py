@@ -196,3 +196,10 @@ def test_replayed_column_refuses_a_code_it_never_read(tmp_path):
     column = ReplayedColumn("trim_recorded_high.log", tmp_path)
     with pytest.raises(AssertionError, match="not read"):
         column.level(5, 0.0)
+
+
+def test_read_fails_plainly_once_every_step_has_stalled(tmp_path):
+    column = Column(tmp_path, "header.spice", "cells.spice", 27.0, echo=False)
+    column.largest_step = 1e-9
+    with pytest.raises(MeasureError, match="too small a step"):
+        column.read()

@@ -156,7 +156,11 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         # after a sequencer event spoils the run; such a run is stopped at the
         # first report of it and the read is repeated with a finer step, as is
         # one that stopped with "timestep too small".
-        for max_step in [step for step in MAX_STEPS if step <= self.largest_step]:
+        steps = [step for step in MAX_STEPS if step <= self.largest_step]
+        if not steps:
+            raise MeasureError(f"read {index}: every step down to {MAX_STEPS[-1] * 1e9:.0f} ns"
+                               " stopped on too small a step in an earlier read")
+        for max_step in steps:
             path.write_text(self.deck(index, code, dg, dgb, twake, tint, max_step, reltol))
             returncode, reversed_ = run_stopping_on_reversal(folder, path, log)
             text = log.read_text(errors="replace")
