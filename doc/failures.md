@@ -152,3 +152,19 @@ The attempts at the noise row at ff_hot (noise bench, schematic, estimate), wher
 | 3 | bias chain lengthened, quadrupled and bypassed, lean DAC | 1.24 | the PMOS pair's white noise with the kit's thermal-noise factor of 1.85 (0.97 mV), the loads' flicker (0.54 mV) |
 
 At tt the estimate is 0.64 mV and at ss_cold 0.56 mV (attempt 3). Reaching 1 mV at ff_hot would take about 170 uA a side in the pair, beyond the power row, or an NMOS pair, which the specification excludes.
+
+## Model and logic
+
+**Every parameter of the model landed in its temperature.** The parameter file was read with a `case` on a string, which Icarus 13 evaluates with "%cmp/u operand width mismatch", so every name matched the first branch. Fix: an if/else chain of string comparisons; an unknown or garbled parameter stops the run.
+
+**The model read 0.6 to 0.7 % more gain than the transistors, and agreed only within 2.13 mV at ff_hot (model bench).** Its integrator took Cint and the hold term from a 100 kHz transfer in one chop state, which does not see the charge lost at each of the 20 chop toggles. Fix: a short chopped transient at +/-75 nA (benches/model_chop.sp) gives the chopped gain over the still one (-0.35 to -0.46 %) and the charge a toggle moves; agreement came to 0.49, 0.44 and 0.82 mV at tt, ss_cold and ff_hot.
+
+**The model's switch deck found no operating point at ss_cold.** Its tolerances were tighter than the other block decks'. Fix: the same op and ac tolerances as model_col; the reset resistance at tt did not move.
+
+## Benches
+
+**A read that stopped with "Timestep too small" was not run again.** The retry looked for the message in lower case. Fix: the log is lowered before the match, and a corner that stalls at a step starts its later reads below it; a read fails with its reason once every step has stalled.
+
+**The power bench stopped at power-down release at ff_hot.** A 10 ns step stalls there as the column wakes. Fix: the deck runs at a 4 ns step with the reads' xtrtol.
+
+**The wake plot drew the walk's reads as part of the sweep.** It grouped reads by code alone, so the placement reads at other pixel steps joined the curve. Fix: the sweep is the reads with the settled read's pixel step, as the wake figure takes them.
