@@ -110,7 +110,7 @@ def wake_lines(settle_index):
             error = 0.004 if step < settle_index else 0.0002
             lines.append(record(index, code, 0, 0.05 + error, twake=twake))
             index += 1
-        lines.append(record(index, code, 0, 0.05, twake=200))
+        lines.append(record(index, code, 0, 0.05, twake=post.SETTLED_WAKE))
         index += 1
     return lines
 
@@ -137,7 +137,7 @@ def test_wake_fails_when_never_settled_or_the_reference_clips(tmp_path):
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(wake_lines(20))), 27.0)
     lines = renumber(wake_lines(0))
-    reference = max(i for i, line in enumerate(lines) if "twake 200" in line)
+    reference = max(i for i, line in enumerate(lines) if f"twake {post.SETTLED_WAKE}" in line)
     lines[reference] = lines[reference].replace("out 0.05", "out 0.2")
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, lines), 27.0)
@@ -162,14 +162,15 @@ def test_wake_takes_the_settled_read_of_the_swept_pixel_step(tmp_path):
     # a first settled read at another pixel step missed the target and is not the reference
     lines = search_lines()
     for code in (-63, 0, 63):
-        lines.append(record(0, code, 0.001, 0.12, twake=200))
-        lines.append(record(0, code, 0.002, 0.05, twake=200))
+        lines.append(record(0, code, 0.001, 0.12, twake=post.SETTLED_WAKE))
+        lines.append(record(0, code, 0.002, 0.05, twake=post.SETTLED_WAKE))
         for step, twake in enumerate((5, 8, 10, 12, 15, 20, 30)):
             lines.append(record(0, code, 0.002, 0.05 + (0.004 if step < 2 else 0.0002), twake=twake))
     figures = post.wake_figures(write_log(tmp_path, renumber(lines)), 27.0)
     # wakes 5 and 8 are out; 10 cycles is 1.0 us
     assert figures["settle_us"] == pytest.approx(1.0)
-    missing = [line for line in renumber(lines) if not ("dg 0.002" in line and "twake 200" in line)]
+    settled = f"twake {post.SETTLED_WAKE}"
+    missing = [line for line in renumber(lines) if not ("dg 0.002" in line and settled in line)]
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(missing)), 27.0)
 
@@ -180,13 +181,13 @@ def test_wake_ignores_the_walk_at_other_pixel_steps(tmp_path):
     for code in (-63, 0, 63):
         lines.append(record(0, code, 0.001, 0.2, twake=30))
         lines.append(record(0, code, 0.002, 0.0502, twake=30))
-        lines.append(record(0, code, 0.002, 0.05, twake=200))
+        lines.append(record(0, code, 0.002, 0.05, twake=post.SETTLED_WAKE))
         for step, twake in enumerate((5, 8, 10, 12, 15, 20)):
             lines.append(record(0, code, 0.002, 0.05 + (0.004 if step < 3 else 0.0002), twake=twake))
     figures = post.wake_figures(write_log(tmp_path, renumber(lines)), 27.0)
     # wakes 5, 8 and 10 are out; 12 cycles is 1.2 us
     assert figures["settle_us"] == pytest.approx(1.2)
     without_reference = [line for line in renumber(lines)
-                         if not ("code 63 " in line and "twake 200" in line)]
+                         if not ("code 63 " in line and f"twake {post.SETTLED_WAKE}" in line)]
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(without_reference)), 27.0)

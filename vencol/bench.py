@@ -78,7 +78,7 @@ class Column:
         code_bits = bits(magnitude, 6) + [1 if code < 0 else 0]
         wake = max(int(twake), 5)
         stop = 600e-9 + (wake + int(tint) + 18) * CLOCK
-        params = [f"code{j}={LOGIC_HIGH * b}" for j, b in enumerate(code_bits)]
+        params = [f"code{j}={b}" for j, b in enumerate(code_bits)]
         params += [f"tint{j}={LOGIC_HIGH * b}" for j, b in enumerate(bits(tint, 7))]
         params += [f"twake{j}={LOGIC_HIGH * b}" for j, b in enumerate(bits(twake, 8))]
         params += [f"dgpix={dg!r}", f"dgblind={dgb!r}"]
@@ -341,7 +341,7 @@ def run_column(column):
 
 # Fifteen reads, the fewest that the INL may take, spaced so that the ends lie
 # near full scale once the column's 6 to 16 % of gain loss is taken off; ramp
-# reads at the tight tolerance cost twice a search read.
+# reads at the tighter tolerance cost a sixth more than a search read.
 def run_ramp(column, reads=15, step_volts=0.0215):
     code = column.trim()
     step = step_volts * per_volt(column.temp)
@@ -411,7 +411,7 @@ def walk_onto(column, code, target, guess, volt, twake=40, tolerance=0.05, reads
     raise MeasureError(f"wake: no pixel step puts code {code} on {target} V in {reads} reads")
 
 
-def run_wake(column, wakes=WAKES, reference=200, target=0.05, codes=(-63, 0, 63)):
+def run_wake(column, wakes=WAKES, reference=post.SETTLED_WAKE, target=0.05, codes=(-63, 0, 63)):
     column.trim()
     volt = per_volt(column.temp)
 
@@ -438,8 +438,12 @@ def run_tint(column, tints=(40, 42, 43)):
     return {f"zero_tint{tint}_mv": 1e3 * level for tint, level in zip(tints, levels)}
 
 
-# benches whose figures are below a millivolt run at the tighter tolerance
-RELTOL = {"ramp": 1e-5, "substrate": 1e-5}
+# Benches whose figures are below a millivolt run at a tighter tolerance. At
+# 1e-4 a read lies 0.3 mV from one at 1e-5 and the INL at tt read 0.049 %;
+# at 5e-5 the read lies 0.08 mV off, the INL reads 0.013 to 0.019 % (0.006 at
+# 1e-5), and a read costs two thirds of one at 1e-5 (sweeps/records.log holds
+# both benches at half this tolerance).
+RELTOL = {"ramp": 5e-5, "substrate": 5e-5}
 
 RUNS = {
     "column": run_column,

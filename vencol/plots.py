@@ -300,9 +300,9 @@ def plot_wake(path, spec=SPEC, corner="tt"):
     curves = []
     for code in sorted({r["code"] for r in records}):
         # the sweep shares the settled read's pixel step; other steps only walked the pixel
-        settled = [r for r in records if r["code"] == code and r["twake"] == 200]
+        settled = [r for r in records if r["code"] == code and r["twake"] == post.SETTLED_WAKE]
         if not settled:
-            raise MeasureError(f"wake {corner}: code {code:+.0f} lacks its 20 us read")
+            raise MeasureError(f"wake {corner}: code {code:+.0f} lacks its settled read")
         group = sorted((r for r in records if r["code"] == code and r["dg"] == settled[-1]["dg"]
                         and 5 <= r["twake"] <= 30), key=lambda r: r["twake"])
         if len(group) < 2:

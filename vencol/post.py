@@ -112,7 +112,12 @@ def trim_figures(log, temp_c):
     }
 
 
-def wake_figures(log, temp_c, clock=100e-9, reference_cycles=200, sweep_cycles=range(5, 31)):
+# wake of the settled read, in cycles: 10 us, five times the wake row; at ss_cold
+# a 20 us wake and a 3 us one read within 0.05 mV of each other
+SETTLED_WAKE = 100
+
+
+def wake_figures(log, temp_c, clock=100e-9, reference_cycles=SETTLED_WAKE, sweep_cycles=range(5, 31)):
     records, _ = bench_reads(log)
     worst = 0.0
     codes = sorted({r["code"] for r in records if r["twake"] == reference_cycles})

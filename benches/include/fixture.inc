@@ -43,23 +43,33 @@ cvo xcolumn.vo 0 2p
 cout out 0 5p
 rout out vclamp_src 10meg
 
-* trim code pins through kit buffers
-vcode6 code6_in 0 {code6}
-vcode5 code5_in 0 {code5}
-vcode4 code4_in 0 {code4}
-vcode3 code3_in 0 {code3}
-vcode2 code2_in 0 {code2}
-vcode1 code1_in 0 {code1}
-vcode0 code0_in 0 {code0}
-xcodebuf6 code6 code6_in vdd 0 sg13g2_buf_1
-xcodebuf5 code5 code5_in vdd 0 sg13g2_buf_1
-xcodebuf4 code4 code4_in vdd 0 sg13g2_buf_1
-xcodebuf3 code3 code3_in vdd 0 sg13g2_buf_1
-xcodebuf2 code2 code2_in vdd 0 sg13g2_buf_1
-xcodebuf1 code1 code1_in vdd 0 sg13g2_buf_1
-xcodebuf0 code0 code0_in vdd 0 sg13g2_buf_1
+* trim code pins (1 or 0 from the bench) at the supply's level, static through
+* a read, each through the output resistance
+* of a kit buf_1 (1.0 kOhm low and 1.7 kOhm high at tt), which holds the DAC's
+* switch gates against the kicks of col; seven buffers as transistors took a
+* fifth of a read's time
+vcode6 code6_in 0 {code6 * vdd}
+vcode5 code5_in 0 {code5 * vdd}
+vcode4 code4_in 0 {code4 * vdd}
+vcode3 code3_in 0 {code3 * vdd}
+vcode2 code2_in 0 {code2 * vdd}
+vcode1 code1_in 0 {code1 * vdd}
+vcode0 code0_in 0 {code0 * vdd}
+rcode6 code6_in code6 1.5k
+rcode5 code5_in code5 1.5k
+rcode4 code4_in code4 1.5k
+rcode3 code3_in code3 1.5k
+rcode2 code2_in code2 1.5k
+rcode1 code1_in code1 1.5k
+rcode0 code0_in code0 1.5k
 
 * sequencer inputs: reset, one read request, lengths on pins
+* The request wakes the column at 612 ns (the clock edge at 600 ns and the
+* sequencer's 12 ns delay that the deck gives). A 10 ns step that ran onto that
+* edge stalled the solver there with "timestep too small" in reads at every
+* corner, so the source below puts time points just ahead of it and on it.
+vwake_mark wake_mark 0 pwl(0 0 605n 0 612n 0 613n 0 620n 0)
+rwake_mark wake_mark 0 1k
 vrstn rstn 0 pwl(0 0 320n 0 321n {vdd})
 vread read 0 pwl(0 0 520n 0 521n {vdd} 620n {vdd} 621n 0)
 vti6 ti6 0 {tint6}

@@ -105,7 +105,7 @@ Each bench that reads the column first finds its own trim code. From the read at
 | ramp | trim, then 15 rows in steps of 21.5 mV of the ideal transfer, to +/-0.15 V | 17 to 18 | ramp.inl_pct over the reads within full scale (at least 15) |
 | substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 6 | substrate.rejection_db |
 | trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
-| wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (200 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
+| wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (100 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
 | power | one read, then sleep | 1 | power.active_uw, power.pd_ua |
 | noise | .noise of the OTA at three output levels in each chop state, split before and after chopper 2, of the DAC at codes 0, 8, +63 and -63, of the buffer; folded by the read, with the chop sign for the chopped terms | | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
 | dac | DC currents at codes 0, +/-1 and +/-63 after a wake, and its noise at full code | | dac.lsb_na, dac.sign_match_pct, dac.step_p1_lsb, dac.step_m1_lsb |

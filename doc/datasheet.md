@@ -136,7 +136,7 @@ After a read the column powers down. A read begins with twake cycles of wake, in
 
 ![Read against wake length at codes -63, 0 and +63 (wake bench, tt, extracted core)](wake.png)
 
-The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 20 us wake, at codes -63, 0 and +63. It is 1.2 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot (wake bench, extracted core). The OTA's bias lines come up within about 0.3 us of release at tt, and what remains is the reset loop's recovery from the tail rising ahead of the folding sinks, longest at ss_cold, where the bias itself takes 0.5 us. Use a twake of 20 cycles or more (2 us) at any corner.
+The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 10 us wake, at codes -63, 0 and +63. It is 1.2 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot (wake bench, extracted core). The OTA's bias lines come up within about 0.3 us of release at tt, and what remains is the reset loop's recovery from the tail rising ahead of the folding sinks, longest at ss_cold, where the bias itself takes 0.5 us. Use a twake of 20 cycles or more (2 us) at any corner.
 
 ## Stability
 

@@ -26,6 +26,8 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 **Reads still stepped back at ss_cold, and some wake reads at tt, at a 4 ns step.** d_cosim hands the sequencer's new outputs to ngspice with its delay (1 ns by default); when the step that carries a clock edge has run past the edge by more than that delay, d_cosim cuts the step back to just after the edge, and Icarus, which has already run to the end of the step, reports a time reversal. A time point placed 0.5 ns after every rising edge (a marker source) stopped it but cost 20 % more iterations. Fix: the sequencer's d_cosim delay is 12 ns, longer than the largest step, so a step never runs past new outputs by more than their delay; the outputs move 12 ns after each edge, all alike. No read of a tt or ss_cold deck that had stepped back did so again, and the maximum step went from 4 to 10 ns: a read with a 20 us wake took 31 % fewer iterations (15 814 against 22 791, ss_cold) and a 7 us read 9 % fewer, reading within 0.03 mV of the 4 ns run. At ff_hot a 10 ns step can stop with "timestep too small" as the column wakes, so such a read runs again at 4 ns.
 
+**Reads at a 10 ns step stalled with "timestep too small" at 613 ns, as the column woke, at every corner.** The ramp and substrate reads at tt and ss_cold and any read at ff_hot stalled there, and each bench then ran all its reads at 4 ns, about a tenth slower. The node named moved with what was tried: vd, then vb once vd had 1 pF, then vref once the bolometer supplies were ideal sources; 40 Newton iterations a step (itl4) stalled at the same time. The step that carries the sequencer's wake edge (612 ns, 12 ns after its clock edge) had started about 10 ns before it. Fix: a source in the fixture puts time points at 605, 612, 613 and 620 ns; the stalled read (ramp, tt, reltol 5e-5) then ran through at 10 ns, and the column bench at ff_hot ran its five reads at 10 ns (gain error -6.52 %, as before).
+
 **A read took 46 s once the chopper's driver switched, against 32 s without it.** The cosimulated sequencer makes ngspice cut its truncation-error factor (trtol) from 7 to 1 for every analog node, so each of the 20 chop toggles in a read left a long run of small steps. Fix: the read decks set xtrtol=7, which keeps the usual factor; a read at tt took 35 s and moved by 16 uV. A larger maximum step (8 or 10 ns) failed with "timestep too small" at the start of the read, and reltol 3e-4 saved only 3 s, so neither was kept.
 
 **The trim search stopped with "the DAC moves the output the wrong way" on a column whose zero read was clipped.** Its second read, 16 codes away, was still clipped, so the slope between the two reads was wrong. Fix: a clipped read only tells on which side zero lies, so the step toward zero doubles (16, 32, 63 codes) while the reads stay clipped, a bracket of clipped reads is halved, and the slope comes from two reads inside full scale; a column whose full code still reads clipped fails with the DAC's range named. A start inside full scale now takes three reads, the second placed by the nominal step of 24 mV a code.
