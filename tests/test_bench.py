@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vencol.bench import Column, rising, walk_onto
+from vencol.bench import Column, parse_options, rising, walk_onto
 from vencol.measure import MeasureError
 from vencol.reads import read_log
 
@@ -203,3 +203,16 @@ def test_read_fails_plainly_once_every_step_has_stalled(tmp_path):
     column.largest_step = 1e-9
     with pytest.raises(MeasureError, match="too small a step"):
         column.read()
+
+
+def test_options_set_workers_and_tolerance_scale_in_either_order():
+    assert parse_options(["--workers", "3", "--reltol-scale", "0.5"]) == {"scale": 0.5, "workers": 3}
+    assert parse_options(["--reltol-scale", "2", "--workers", "1"]) == {"scale": 2.0, "workers": 1}
+    assert parse_options([]) == {"scale": 1.0, "workers": None}
+
+
+@pytest.mark.parametrize("words", [["--workers"], ["--workers", "0"], ["--workers", "two"],
+                                   ["--reltol-scale", "half"], ["--threads", "2"]])
+def test_options_refuse_a_missing_or_garbled_value(words):
+    with pytest.raises(ValueError):
+        parse_options(words)

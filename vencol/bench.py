@@ -459,17 +459,36 @@ RUNS = {
 }
 
 
+def parse_options(words):
+    """--reltol-scale S and --workers N after the run's name; anything else fails."""
+    options = {"scale": 1.0, "workers": None}
+    if len(words) % 2:
+        raise ValueError("an option lacks its value")
+    for flag, value in zip(words[::2], words[1::2]):
+        if flag == "--reltol-scale":
+            options["scale"] = float(value)
+        elif flag == "--workers" and value.isdigit() and int(value) > 0:
+            options["workers"] = int(value)
+        else:
+            raise ValueError(f"unknown option {flag} {value}")
+    return options
+
+
 def main(argv):
-    scale = 1.0
-    if len(argv) == 4 and argv[2] == "--reltol-scale":
-        scale = float(argv[3])
-        argv = argv[:2]
-    if len(argv) != 2 or argv[1] not in RUNS:
-        print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}} [--reltol-scale S]",
+    global WORKERS
+    try:
+        options = parse_options(argv[2:])
+    except ValueError as error:
+        options = None
+        print(f"bench: {error}", file=sys.stderr)
+    if options is None or len(argv) < 2 or argv[1] not in RUNS:
+        print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}} [--reltol-scale S] [--workers N]",
               file=sys.stderr)
         return 2
+    if options["workers"]:
+        WORKERS = options["workers"]
     try:
-        reltol = f"{RELTOL.get(argv[1], float(SEARCH_RELTOL)) * scale:.3g}"
+        reltol = f"{RELTOL.get(argv[1], float(SEARCH_RELTOL)) * options['scale']:.3g}"
         column = Column.from_environment(reltol)
         figures = RUNS[argv[1]](column)
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:

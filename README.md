@@ -22,20 +22,20 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.33 | -15.8 | -6.51 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0060 | 0.0114 | 0.0344 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 70.8 | 66.7 | 68.1 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.8 | -6.52 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0191 | 0.0273 | 0.0312 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 69.0 | 61.7 | 67.6 | met |
 | offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
 | input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
 | readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.814 | 0.705 | 1.38 | open at ff_hot |
 | readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.814 | 0.705 | 1.38 | open at ff_hot |
 | wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met; stretch met at ff_hot |
 | active power | power.active_uw | 250 or less at tt | 237 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.21 | stretch, missed |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.17 | stretch, missed |
 | OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
 | buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
 | bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
-| model agreement | model.agree_mv | 2 or less | 0.49 | 0.44 | 0.82 | met |
+| model agreement | model.agree_mv | 2 or less | 0.49 | 0.41 | 0.78 | met |
 | sequencer bench and reset test | seq_bench.failures, seq_bench.unknown_outputs | 0 | 0, 0 | | | met |
 | sequencer flow | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, 0 or more, 0 or more | 0, 76.9, 0.165 | | | met |
 | trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
@@ -43,11 +43,11 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
 | drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
-The figures come from a run of `.ci/run` on a clean clone of commit 3ec8088, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 150 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples; every other figure is one run without mismatch.
+The figures come from a run of `.ci/run` on a clean clone of commit 5d7f161, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 151 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5 and every other read at 1e-4.
 
 That run took 30.3 minutes on 8 cores and 187 core-minutes (user and system time). The last clean-clone run, of commit 434647a, whose circuits, benches and tests are the same and whose figures came out identical, took 38.8 minutes and 238 core-minutes on the same machine with nothing else running. Both are over the 180 core-minutes that a 2-core machine allows (signoff/pending). Its 262 column reads took 164 minutes of that, by the times of their logs: the ramp and wake benches 47 each (the ramp's reads run at reltol 1e-5 and cost about twice a search read), the trim bench 32, the model bench's reads 17, the substrate bench 13 and the column bench 8.
 
-Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (1.72, 2.52 and 3.01 mV at tt, no mismatch), the ramp and substrate benches at half their tolerance (inl_pct 0.0155 against 0.0106, rejection_db 65.09 against 64.85, at tt, on the same earlier design), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
+Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (-10.21, -10.37 and -10.38 mV at tt, code 0, no mismatch), the ramp and substrate benches at half their tolerance (reltol 2.5e-5 at tt: inl_pct 0.0140 against 0.0191, and a common change of -0.009 mV against -0.015 mV where 40 dB allows 0.44 mV, both moves under a tenth of the limit), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 
@@ -101,9 +101,9 @@ Each bench that reads the column first finds its own trim code. From the read at
 
 | bench | what it runs | reads a corner | figure |
 |---|---|---|---|
-| column | trim, then a zero, a +delta and a -delta row (about +/-0.1 V) | 6 | column.gain_error_pct against Tint Cc / ((Cc + Ch) Cint) |
+| column | trim, then a zero, a +delta and a -delta row (about +/-0.1 V) | 5 to 6 | column.gain_error_pct against Tint Cc / ((Cc + Ch) Cint) |
 | ramp | trim, then 15 rows in steps of 21.5 mV of the ideal transfer, to +/-0.15 V | 17 to 18 | ramp.inl_pct over the reads within full scale (at least 15) |
-| substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 6 | substrate.rejection_db |
+| substrate | trim, then a base read, both bolometers +0.2 %, the pixel alone +0.2 % | 5 to 6 | substrate.rejection_db |
 | trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
 | wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (100 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
 | power | one read, then sleep | 1 | power.active_uw, power.pd_ua |
@@ -116,6 +116,8 @@ Each bench that reads the column first finds its own trim code. From the read at
 | model | block decks for the model's parameters, then trim and nine ramp reads on the transistors and the same reads on the model (model/vencol_column.sv in Icarus) | 11 to 12 | model.agree_mv |
 | seq_bench | the sequencer's self-checking bench around the model, and its reset test with every input unknown, in Icarus | | seq_bench.failures, seq_bench.unknown_outputs |
 | seq_flow | the sequencer through the kit's stock OpenROAD flow (flow/seq_flow.sh), timed at the cells' slow and fast corners with a 5 % derate | | seq_flow.route_violations, seq_flow.setup_slack_ns, seq_flow.hold_slack_ns |
+
+A bench reads the column one read at a time, except the wake and model benches, which run three reads side by side (one folder and one thread each), because signoff starts them in the lock's row order, after the 30 trim samples.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so. The folding integrates each density against the read's window: uniform over the integration for the terms after chopper 2, and signed cycle by cycle by the chop pattern for the terms before it, so an offset or a flicker density ahead of chopper 2 folds to nearly nothing at an even tint. Chopper 1 also moves the pair's gate capacitance between col and vref at every toggle; its kT/C charge is a term of its own.
 

@@ -17,7 +17,7 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and its r
 | full scale | out - vclamp = +/-0.15 V |
 | load | 2 pF on vo (column load), 5 pF on out |
 
-You supply vd, vb, vref and vclamp from your own references. The bench drives each through 50 Ohm, and every figure below was taken that way.
+You supply vd, vb, vref and vclamp from your own references. The bench drives each through 50 Ohm, and the trim code pins at the supply's level through 1.5 kOhm, the output resistance of a kit buf_1. Every figure below was taken that way. Hold the code steady through a read, because its pins gate the DAC's switches at col directly.
 
 ## Ports
 
@@ -51,22 +51,22 @@ chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are co
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 3ec8088 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 5d7f161 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
 
 On the extracted core (every column bench, the model bench's transistor reads, ota_loop and core_loop), with the other blocks as schematics:
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.33 | -15.8 | -6.51 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0060 | 0.0114 | 0.0344 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 70.8 | 66.7 | 68.1 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.8 | -6.52 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0191 | 0.0273 | 0.0312 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 69.0 | 61.7 | 67.6 | met |
 | offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
 | input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
 | wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met |
 | active power | power.active_uw | 250 or less at tt | 237 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.21 | stretch, missed |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.17 | stretch, missed |
 | OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
-| model agreement | model.agree_mv | 2 or less | 0.49 | 0.44 | 0.82 | met |
+| model agreement | model.agree_mv | 2 or less | 0.49 | 0.41 | 0.78 | met |
 | drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
 On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks), and for the logic:
@@ -91,7 +91,7 @@ The CDS output is out - vclamp = k Q / Cint, where Q is the charge of the differ
 
 ![CDS transfer and its deviation from a straight line at three corners (ramp bench, extracted core)](ramp.png)
 
-The residue stays within 0.06 mV at every corner.
+The residue stays within 0.05 mV at every corner.
 
 ## Trim
 

@@ -38,6 +38,7 @@ Each entry is a failure met while the column was designed, with its cause and th
 |---|---|---|---|
 | 1 | the sequencer's 12 ns delay and a 10 ns largest step (the entry above), the model bench added | 222 | 38.4 min |
 | 2 | a bench's reads one at a time, since signoff already runs one bench a core (twelve copies of one read on eight cores took 28 % more CPU time each than one alone: 63 s against 49 s); the trim search's second code one code away at least (2.0 reads a sample instead of 2.4); a ramp of 15 reads spaced to full scale instead of 17 | 187 | 30.3 min |
+| 3 | time points at the wake edge, so that no bench falls back to a 4 ns step (the entry on the stall at 613 ns); ramp and substrate reads at reltol 5e-5 instead of 1e-5; the fixture's seven kit buffers on the static code pins replaced by their output resistance, which took a fifth of a read's time (25.8 s against 32.7 s alone, the read 0.03 mV apart); the settled wake read at 100 cycles instead of 200 | 184 | 36.7 min |
 
 Attempt 1 ran while two other simulations shared the machine. A second run of attempt 2's design, with only documents changed and the same figures, took 238 core-minutes and 38.8 minutes with nothing else running, so the machine's own speed moves the count by a quarter. In attempt 2 the 262 column reads took 164 of the 187 core-minutes by the times of their logs: ramp and wake 47 each, trim 32, the model bench's reads 17, substrate 13 and column 8. A ramp read at reltol 1e-5 takes 23 507 Newton iterations against about 12 500 for a read at 1e-4, and spends 8 % of its time points in the power-up from zero before the read starts. Not fixed: see signoff/pending.
 
