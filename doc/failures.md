@@ -40,7 +40,9 @@ Each entry is a failure met while the column was designed, with its cause and th
 | 2 | a bench's reads one at a time, since signoff already runs one bench a core (twelve copies of one read on eight cores took 28 % more CPU time each than one alone: 63 s against 49 s); the trim search's second code one code away at least (2.0 reads a sample instead of 2.4); a ramp of 15 reads spaced to full scale instead of 17 | 187 | 30.3 min |
 | 3 | time points at the wake edge, so that no bench falls back to a 4 ns step (the entry on the stall at 613 ns); ramp and substrate reads at reltol 5e-5 instead of 1e-5; the fixture's seven kit buffers on the static code pins replaced by their output resistance, which took a fifth of a read's time (25.8 s against 32.7 s alone, the read 0.03 mV apart); the settled wake read at 100 cycles instead of 200 | 184 | 36.7 min |
 
-Attempt 1 ran while two other simulations shared the machine. A second run of attempt 2's design, with only documents changed and the same figures, took 238 core-minutes and 38.8 minutes with nothing else running, so the machine's own speed moves the count by a quarter. In attempt 2 the 262 column reads took 164 of the 187 core-minutes by the times of their logs: ramp and wake 47 each, trim 32, the model bench's reads 17, substrate 13 and column 8. A ramp read at reltol 1e-5 takes 23 507 Newton iterations against about 12 500 for a read at 1e-4, and spends 8 % of its time points in the power-up from zero before the read starts. Not fixed: see signoff/pending.
+Attempt 1 ran while two other simulations shared the machine. A second run of attempt 2's design, with only documents changed and the same figures, took 238 core-minutes and 38.8 minutes with nothing else running, so the machine's own speed moves the count by a quarter. In attempt 2 the 262 column reads took 164 of the 187 core-minutes by the times of their logs: ramp and wake 47 each, trim 32, the model bench's reads 17, substrate 13 and column 8. A ramp read at reltol 1e-5 takes 23 507 Newton iterations against about 12 500 for a read at 1e-4, and spends 8 % of its time points in the power-up from zero before the read starts.
+
+In attempt 3 a ramp read at reltol 5e-5 took 21.5 s of CPU time alone (2.3 s of it before the read request), and the same deck took 33.8 s alone six hours later on the same machine. One to four copies of a deck at once took the same CPU time each as one alone, and eight copies 1.39 times as much. The same commit took 184 core-minutes on 8 cores and 180 core-minutes in 91.1 minutes on 2 cores alone (taskset -c 0,1). Two changes to a read were tried on one ramp read at tt and not kept: the sequencer reset at 1 ns, so that the column powers up asleep and the request comes 200 ns earlier, saved 1 % (23.5 s against 23.8 s), and a 25 ns sequencer delay with 20 ns steps in the quiet phases saved another 2 %. In that run the wake bench ended last, 33.5 minutes in, because the lock's row order starts it after the 30 trim samples; with the wake and model benches reading three at a time, the next run (commit 498e36a) took 28.7 minutes and 196 core-minutes, with identical figures. Not fixed: see signoff/pending.
 
 ## Integrator
 
