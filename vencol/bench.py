@@ -477,11 +477,11 @@ def parse_options(words):
 def main(argv):
     global WORKERS
     try:
+        if len(argv) < 2 or argv[1] not in RUNS:
+            raise ValueError("no run named")
         options = parse_options(argv[2:])
     except ValueError as error:
-        options = None
         print(f"bench: {error}", file=sys.stderr)
-    if options is None or len(argv) < 2 or argv[1] not in RUNS:
         print(f"usage: python3 -m vencol.bench {{{'|'.join(RUNS)}}} [--reltol-scale S] [--workers N]",
               file=sys.stderr)
         return 2

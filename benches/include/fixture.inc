@@ -43,11 +43,11 @@ cvo xcolumn.vo 0 2p
 cout out 0 5p
 rout out vclamp_src 10meg
 
-* trim code pins (1 or 0 from the bench) at the supply's level, static through
-* a read, each through the output resistance
-* of a kit buf_1 (1.0 kOhm low and 1.7 kOhm high at tt), which holds the DAC's
-* switch gates against the kicks of col; seven buffers as transistors took a
-* fifth of a read's time
+* trim code pins (1 or 0 from the bench) at the supply's level
+* Each pin is static through a read and is driven through the output resistance
+* of a kit buf_1 (1.0 kOhm low, 1.7 kOhm high at tt), which holds the DAC's
+* switch gates against the kicks of col. Seven buffers as transistors took a
+* fifth of a read's time.
 vcode6 code6_in 0 {code6 * vdd}
 vcode5 code5_in 0 {code5 * vdd}
 vcode4 code4_in 0 {code4 * vdd}
