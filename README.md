@@ -43,9 +43,9 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
 | drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
-The figures come from a run of `.ci/run` on a clean clone of commit 498e36a, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 157 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5 and every other read at 1e-4.
+The figures come from a run of `.ci/run` on a clean clone of commit 56d58cb, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 157 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5 and every other read at 1e-4.
 
-That run took 28.7 minutes on 8 cores and 196 core-minutes (user and system time). Commit 5d7f161, whose reads are the same but for the wake and model benches reading one at a time, gave identical figures in two clean-clone runs: 36.7 minutes and 184 core-minutes on 8 cores, and 91.1 minutes and 180 core-minutes on 2 of the cores alone (taskset -c 0,1, with nothing else running), within CI's 120 minutes on a 2-core machine. None is inside the 180 core-minutes with any margin (signoff/pending). The 262 column reads take most of the time, 25 to 35 core-seconds each, and their count follows the plan's budget per bench and the lock's 30 trim samples. The same ramp read took 21.5 s of CPU time alone in the morning and 33.8 s in the afternoon, and eight copies of one deck at once took 1.39 times the CPU time of one alone, so a whole run's count moves by a quarter with the machine's speed and load.
+That run took 32.4 minutes on 8 cores and 221 core-minutes (user and system time). Commit 498e36a, whose benches are the same, gave identical figures in 28.7 minutes and 196 core-minutes. Commit 5d7f161, whose reads are the same but for the wake and model benches reading one at a time, gave identical figures in two clean-clone runs: 36.7 minutes and 184 core-minutes on 8 cores, and 91.1 minutes and 180 core-minutes on 2 of the cores alone (taskset -c 0,1, with nothing else running), within CI's 120 minutes on a 2-core machine. None is inside the 180 core-minutes with any margin (signoff/pending). The 262 column reads take most of the time, 25 to 35 core-seconds each, and their count follows the plan's budget per bench and the lock's 30 trim samples. The same ramp read took 21.5 s of CPU time alone in the morning and 33.8 s in the afternoon, and eight copies of one deck at once took 1.39 times the CPU time of one alone, so a whole run's count moves by a quarter with the machine's speed and load.
 
 Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (-10.21, -10.37 and -10.38 mV at tt, code 0, no mismatch), the ramp and substrate benches at half their tolerance (reltol 2.5e-5 at tt: inl_pct 0.0140 against 0.0191, and a common change of -0.009 mV against -0.015 mV where 40 dB allows 0.44 mV, both moves under a tenth of the limit), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
 

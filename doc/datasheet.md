@@ -51,7 +51,7 @@ chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are co
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 498e36a (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 56d58cb (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
 
 On the extracted core (every column bench, the model bench's transistor reads, ota_loop and core_loop), with the other blocks as schematics:
 

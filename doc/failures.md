@@ -42,7 +42,7 @@ Each entry is a failure met while the column was designed, with its cause and th
 
 Attempt 1 ran while two other simulations shared the machine. A second run of attempt 2's design, with only documents changed and the same figures, took 238 core-minutes and 38.8 minutes with nothing else running, so the machine's own speed moves the count by a quarter. In attempt 2 the 262 column reads took 164 of the 187 core-minutes by the times of their logs: ramp and wake 47 each, trim 32, the model bench's reads 17, substrate 13 and column 8. A ramp read at reltol 1e-5 takes 23 507 Newton iterations against about 12 500 for a read at 1e-4, and spends 8 % of its time points in the power-up from zero before the read starts.
 
-In attempt 3 a ramp read at reltol 5e-5 took 21.5 s of CPU time alone (2.3 s of it before the read request), and the same deck took 33.8 s alone six hours later on the same machine. One to four copies of a deck at once took the same CPU time each as one alone, and eight copies 1.39 times as much. The same commit took 184 core-minutes on 8 cores and 180 core-minutes in 91.1 minutes on 2 cores alone (taskset -c 0,1). Two changes to a read were tried on one ramp read at tt and not kept: the sequencer reset at 1 ns, so that the column powers up asleep and the request comes 200 ns earlier, saved 1 % (23.5 s against 23.8 s), and a 25 ns sequencer delay with 20 ns steps in the quiet phases saved another 2 %. In that run the wake bench ended last, 33.5 minutes in, because the lock's row order starts it after the 30 trim samples; with the wake and model benches reading three at a time, the next run (commit 498e36a) took 28.7 minutes and 196 core-minutes, with identical figures. Not fixed: see signoff/pending.
+In attempt 3 a ramp read at reltol 5e-5 took 21.5 s of CPU time alone (2.3 s of it before the read request), and the same deck took 33.8 s alone six hours later on the same machine. One to four copies of a deck at once took the same CPU time each as one alone, and eight copies 1.39 times as much. The same commit took 184 core-minutes on 8 cores and 180 core-minutes in 91.1 minutes on 2 cores alone (taskset -c 0,1). Two changes to a read were tried on one ramp read at tt and not kept: the sequencer reset at 1 ns, so that the column powers up asleep and the request comes 200 ns earlier, saved 1 % (23.5 s against 23.8 s), and a 25 ns sequencer delay with 20 ns steps in the quiet phases saved another 2 %. In that run the wake bench ended last, 33.5 minutes in, because the lock's row order starts it after the 30 trim samples; with the wake and model benches reading three at a time, the next run (commit 498e36a) took 28.7 minutes and 196 core-minutes, and a run of the same benches three hours later (commit 56d58cb) 32.4 minutes and 221 core-minutes, all with identical figures. Not fixed: see signoff/pending.
 
 ## Integrator
 
