@@ -5,8 +5,8 @@
 * supplies, bias and dac apart so that the dac current can be read
 vdb vdb 0 {vdd}
 vdd vdd 0 {vdd}
-xb vdb 0 pd pdb iota ibuf idac bias
-xd vdd 0 out code0 code1 code2 code3 code4 code5 code6 idac pd pdb dac
+xb vdb 0 pd pdb iota ibuf bias
+xd vdd 0 out code0 code1 code2 code3 code4 code5 code6 pd pdb dac
 
 * bias loads for the ota and the buffer
 xlo iota iota vdb vdb sg13_lv_pmos w=2u l=2u

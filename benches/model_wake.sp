@@ -2,8 +2,8 @@
 
 * supplies, bias and dac
 vdd vdd 0 {vdd}
-xbias vdd 0 pd pdb iota ibuf idac bias
-xdac vdd 0 out code0 code1 code2 code3 code4 code5 code6 idac pd pdb dac
+xbias vdd 0 pd pdb iota ibuf bias
+xdac vdd 0 out code0 code1 code2 code3 code4 code5 code6 pd pdb dac
 
 * bias loads for the ota and the buffer, the ota's behind an ammeter
 viota_meter iota iota_load 0

@@ -7,9 +7,8 @@
 * integrator ota with its own bias block, held at a dc output level by a
 * servo open above 1 Hz
 xota vdd 0 inp col vo iota pd pdb chop chopb ota
-xbias_ota vdd 0 pd pdb iota ibuf_ota idac_ota bias
+xbias_ota vdd 0 pd pdb iota ibuf_ota bias
 xdiode_ota_buf ibuf_ota ibuf_ota vdd vdd sg13_lv_pmos w=2u l=2u
-xdiode_ota_dac idac_ota idac_ota vdd vdd sg13_lv_pmos w=2u l=2u
 * start its bias core at the running point
 .nodeset v(xbias_ota.nb)=0.3 v(xbias_ota.pb)=0.7
 vdd vdd 0 {vdd}
@@ -27,10 +26,10 @@ lservo feedback col 1e6
 cservo col 0 1
 
 * trim dac and its bias into a held column
-xbias vdd 0 dpd dpdb iota_dummy ibuf_dummy idac bias
+xbias vdd 0 dpd dpdb iota_dummy ibuf_dummy bias
 xdiode_ota iota_dummy iota_dummy vdd vdd sg13_lv_pmos w=2u l=2u
 xdiode_buf ibuf_dummy ibuf_dummy vdd vdd sg13_lv_pmos w=2u l=2u
-xdac vdd 0 dout code0 code1 code2 code3 code4 code5 code6 idac dpd dpdb dac
+xdac vdd 0 dout code0 code1 code2 code3 code4 code5 code6 dpd dpdb dac
 vdpd dpd 0 0
 vdpdb dpdb 0 {vdd}
 vsense dout hold 0

@@ -8,9 +8,8 @@ vchop chop 0 0
 vchopb chopb 0 {vdd}
 
 * bias block, so the ota runs at each corner's own current
-xbias vdd 0 pd pdb iota ibuf idac bias
+xbias vdd 0 pd pdb iota ibuf bias
 xbuf ibuf ibuf vdd vdd sg13_lv_pmos w=2u l=2u
-xdac idac idac vdd vdd sg13_lv_pmos w=2u l=2u
 * start the bias core at its running point
 .nodeset v(xbias.nb)=0.3 v(xbias.pb)=0.7
 

@@ -64,9 +64,8 @@ xdrivea vdd 0 high low high high low pda pdba rsta rstba clampa sela selba chopa
 xdriveb vdd 0 high low high high high pdb_ pdbb rstb_ rstbb clampb selb_ selbb chopb chopbb drivers
 
 * integrating, chop state a
-xbiasinta vdd 0 pd pdb iotainta ibufinta idacinta bias
+xbiasinta vdd 0 pd pdb iotainta ibufinta bias
 xbufinta ibufinta ibufinta vdd vdd sg13_lv_pmos w=2u l=2u
-xdacinta idacinta idacinta vdd vdd sg13_lv_pmos w=2u l=2u
 xcoreinta vdd 0 colinta senseinta vref vointa cdsinta vclamp low high high chopa chopba iotainta pd pdb core
 vinjinta senseinta colinta dc 0 ac 0
 iinjinta 0 colinta dc 0 ac 0
@@ -84,9 +83,8 @@ rblindinta blindinta vb r={20e3*exp(-0.02*(temper-27))}
 lholdinta vointa colinta 1e6
 
 * integrating, chop state b
-xbiasintb vdd 0 pd pdb iotaintb ibufintb idacintb bias
+xbiasintb vdd 0 pd pdb iotaintb ibufintb bias
 xbufintb ibufintb ibufintb vdd vdd sg13_lv_pmos w=2u l=2u
-xdacintb idacintb idacintb vdd vdd sg13_lv_pmos w=2u l=2u
 xcoreintb vdd 0 colintb senseintb vref vointb cdsintb vclamp low high high chopb chopbb iotaintb pd pdb core
 vinjintb senseintb colintb dc 0 ac 0
 iinjintb 0 colintb dc 0 ac 0
@@ -104,9 +102,8 @@ rblindintb blindintb vb r={20e3*exp(-0.02*(temper-27))}
 lholdintb vointb colintb 1e6
 
 * in reset, chop state a
-xbiasrsta vdd 0 pd pdb iotarsta ibufrsta idacrsta bias
+xbiasrsta vdd 0 pd pdb iotarsta ibufrsta bias
 xbufrsta ibufrsta ibufrsta vdd vdd sg13_lv_pmos w=2u l=2u
-xdacrsta idacrsta idacrsta vdd vdd sg13_lv_pmos w=2u l=2u
 xcorersta vdd 0 colrsta sensersta vref vorsta cdsrsta vclamp high low high chopa chopba iotarsta pd pdb core
 vinjrsta sensersta colrsta dc 0 ac 0
 iinjrsta 0 colrsta dc 0 ac 0
@@ -121,9 +118,8 @@ xblindrsta colrsta blindrsta high low vdd 0 rowsel
 rblindrsta blindrsta vb r={20e3*exp(-0.02*(temper-27))}
 
 * in reset, chop state b
-xbiasrstb vdd 0 pd pdb iotarstb ibufrstb idacrstb bias
+xbiasrstb vdd 0 pd pdb iotarstb ibufrstb bias
 xbufrstb ibufrstb ibufrstb vdd vdd sg13_lv_pmos w=2u l=2u
-xdacrstb idacrstb idacrstb vdd vdd sg13_lv_pmos w=2u l=2u
 xcorerstb vdd 0 colrstb senserstb vref vorstb cdsrstb vclamp high low high chopb chopbb iotarstb pd pdb core
 vinjrstb senserstb colrstb dc 0 ac 0
 iinjrstb 0 colrstb dc 0 ac 0

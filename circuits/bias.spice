@@ -1,5 +1,5 @@
 * bias generator
-.subckt bias vdd vss pd pdb iota ibuf idac
+.subckt bias vdd vss pd pdb iota ibuf
 
 * core mirror
 * Every core device is four 2 um fingers, and the resistor a quarter, so the
@@ -20,10 +20,10 @@ xn2e pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
 xn2f pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
 xn2g pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
 xn2h pb nb ns vss sg13_lv_nmos w=8u l=2u ng=4
-* rhigh falls 0.23 % per K, so the current rises 1.35 times from 27 C to
-* 85 C and twice from tt to ff_hot, which holds the ota pair's gm up where
-* the bolometers' conductance is largest
-xr ns vss vss rhigh w=0.5u l=16.75u
+* rppd, 107 um for the same 3.68 uA into iota at tt as before; its +170 ppm/K
+* leaves the current nearly flat in temperature (2.51 uA at ss_cold, 5.32 at
+* ff_hot)
+xr ns vss vss rppd w=0.5u l=107u
 
 * start-up
 xs1 pb su sx vss sg13_lv_nmos w=0.5u l=0.5u
@@ -53,10 +53,6 @@ xo8 iota nb vss vss sg13_lv_nmos w=2u l=2u
 * buffer output, half the core current
 xb1 ibuf nb vss vss sg13_lv_nmos w=2u l=2u
 xb2 ibuf nb vss vss sg13_lv_nmos w=2u l=2u
-
-* dac output, half the core current
-xd1 idac nb vss vss sg13_lv_nmos w=2u l=2u
-xd2 idac nb vss vss sg13_lv_nmos w=2u l=2u
 
 * iota bypass
 * The ota's tail and its sink legs filter the bias noise unequally above

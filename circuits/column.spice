@@ -4,7 +4,7 @@
 + pd_in rst_in clamp_in sel_in chop_in sel selb
 
 * bias and switch levels
-xbias vdd vss pd pdb iota ibuf idac bias
+xbias vdd vss pd pdb iota ibuf bias
 xdrivers vdd vss pd_in rst_in clamp_in sel_in chop_in pd pdb rst rstb clamp sel selb chop chopb drivers
 
 * integrator and clamp
@@ -12,7 +12,7 @@ xdrivers vdd vss pd_in rst_in clamp_in sel_in chop_in pd pdb rst rstb clamp sel 
 xcore vdd vss col col vref vo cds vclamp rst rstb clamp chop chopb iota pd pdb core
 
 * trim into the virtual ground
-xdac vdd vss col code0 code1 code2 code3 code4 code5 code6 idac pd pdb dac
+xdac vdd vss col code0 code1 code2 code3 code4 code5 code6 pd pdb dac
 
 * blind bolometer gate, matched to the row gates of the array
 xblind col blind sel selb vdd vss rowsel
@@ -26,5 +26,4 @@ cwire_vo vo vss 20f
 cwire_cds cds vss 8f
 cwire_bias_ota iota vss 15f
 cwire_bias_buf ibuf vss 15f
-cwire_bias_dac idac vss 15f
 .ends column

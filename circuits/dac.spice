@@ -1,5 +1,5 @@
 * trim dac
-.subckt dac vdd vss out code0 code1 code2 code3 code4 code5 code6 idac pd pdb
+.subckt dac vdd vss out code0 code1 code2 code3 code4 code5 code6 pd pdb
 
 * sign
 xsignb signb code6 vdd vss sg13g2_inv_1
@@ -51,9 +51,6 @@ xnon tnd vdd vss vss sg13_lv_nmos w=6u l=0.5u
 xppg pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpna na pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpng ng pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-* The bias block's idac is not used: it is shorted to vss, where its output device
-* sees no drain voltage and carries no current.
-xidac idac vdd vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * pmos array, sources into col for positive codes
 * Every unit conducts into col or into the dump, so the shared degeneration carries a
