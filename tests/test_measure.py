@@ -158,3 +158,17 @@ def test_bolometer_follows_substrate_temperature():
     assert measure.bolometer_ohm(27.0) == pytest.approx(20e3)
     assert measure.bolometer_ohm(85.0) == pytest.approx(6270, rel=0.01)
     assert measure.bolometer_ohm(-20.0) == pytest.approx(51.2e3, rel=0.01)
+
+
+def test_rejection_fails_when_the_common_change_is_zero():
+    with pytest.raises(MeasureError):
+        measure.rejection_db(48e-3, 0.0)
+
+
+def test_print_figures_refuses_a_figure_that_is_not_finite(capsys):
+    for value in (math.inf, -math.inf, math.nan, None):
+        with pytest.raises(MeasureError):
+            measure.print_figures({"good": 1.0, "bad": value})
+    assert capsys.readouterr().out == ""
+    measure.print_figures({"rejection_db": 41.5})
+    assert capsys.readouterr().out == "rejection_db = 41.5\n"

@@ -216,3 +216,11 @@ def test_model_scales_its_ramp_by_the_chopped_gain(tmp_path):
     params.write_text("charge_chop_ab 1e-16\ncharge_chop_ba 1e-16\n")
     charged, _ = model.run_model(tmp_path / "charged", [dict(dg=0.0)], params.resolve())
     assert charged[0]["out"] - drawn[1]["out"] == pytest.approx(0.8e-3, rel=0.05)
+
+
+def test_ota_gain_in_db_and_a_curve_without_slope_fails():
+    assert model.ota_gain_min_db([1e4, 3e4]) == pytest.approx(80.0)
+    assert model.ota_gain_min_db([3e4, 1e4]) == pytest.approx(80.0)
+    for slopes in ([], [0.0, 1e4]):
+        with pytest.raises(MeasureError):
+            model.ota_gain_min_db(slopes)

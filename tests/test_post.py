@@ -85,6 +85,18 @@ def test_substrate_known_rejection(tmp_path):
         post.substrate_figures(write_log(tmp_path, reordered), 27.0)
 
 
+def test_substrate_fails_on_clipped_or_unmoved_reads(tmp_path):
+    # two clipped reads at one level give a zero common change, which says nothing
+    clipped = search_lines() + [record(4, -2, 0, 0.16), record(5, -2, 0.002, 0.16, dgb=0.002),
+                                record(6, -2, 0.002, 0.2)]
+    with pytest.raises(MeasureError):
+        post.substrate_figures(write_log(tmp_path, clipped), 27.0)
+    unmoved = search_lines() + [record(4, -2, 0, 0.001), record(5, -2, 0.002, 0.001, dgb=0.002),
+                                record(6, -2, 0.002, 0.049)]
+    with pytest.raises(MeasureError):
+        post.substrate_figures(write_log(tmp_path, unmoved), 27.0)
+
+
 def test_column_repeat_read(tmp_path):
     delta = 0.1 / (1.6e6 * 0.3 / 20e3)
     lines = search_lines() + [record(4, -2, 0, 0.0004), record(5, -2, delta, 0.1),

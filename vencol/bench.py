@@ -491,10 +491,10 @@ def main(argv):
         reltol = f"{RELTOL.get(argv[1], float(SEARCH_RELTOL)) * options['scale']:.3g}"
         column = Column.from_environment(reltol)
         figures = RUNS[argv[1]](column)
+        measure.print_figures(figures)
     except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
-    measure.print_figures(figures)
     return 0
 
 

@@ -68,8 +68,9 @@ def rejection_db(pixel_change, common_change):
     _finite([pixel_change, common_change], "rejection")
     if pixel_change == 0:
         raise MeasureError("rejection: the pixel change moved nothing")
+    # a zero common change is a degenerate pair of reads, such as two clipped ones
     if common_change == 0:
-        return math.inf
+        raise MeasureError("rejection: the common change moved nothing, so the reads say nothing")
     return 20.0 * math.log10(abs(pixel_change) / abs(common_change))
 
 
@@ -190,6 +191,12 @@ def quadrature(*terms):
 
 
 def print_figures(figures):
-    """Prints each figure as 'name = number', the form signoff reads."""
+    """Prints each figure as 'name = number', the form signoff reads.
+
+    A figure that is not a finite number fails before anything is printed.
+    """
     for name, value in figures.items():
-        print(f"{name} = {1e9 if math.isinf(value) else value:.6g}", flush=True)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not a finite number: {value!r}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

@@ -86,6 +86,13 @@ def need(records, kind, count, keys, at_least=False):
     return rows
 
 
+def ota_gain_min_db(slopes):
+    """Smallest gain of the OTA's curve, in dB; a curve with no slope fails."""
+    if not slopes or min(slopes) <= 0:
+        raise MeasureError("model: the OTA's gain curve gives no slope")
+    return 20.0 * math.log10(min(slopes))
+
+
 def bolometer_siemens(temp_c):
     return 1.0 / measure.bolometer_ohm(temp_c)
 
@@ -410,7 +417,7 @@ def block_figures(params, records):
         "cds_divider": k,
         "cint_pf": 1e12 * params["cint"],
         "hold_x_pct": 100.0 * g_col / (params["wu"] * params["cint"]),
-        "ota_gain_min_db": 20.0 * math.log10(min(slopes)) if slopes else 1e9,
+        "ota_gain_min_db": ota_gain_min_db(slopes),
         "ota_offset_uv": 1e6 * 0.5 * (params[f"curve_err_a_{middle}"] + params[f"curve_err_b_{middle}"]),
         "reset_kohm": 1e-3 * params["rrst"],
         "chop_gain_pct": 100.0 * (params["chop_gain"] - 1.0),
@@ -553,10 +560,10 @@ def main(argv):
         return 2
     try:
         figures = run_records() if records else run_agreement(workers)
+        measure.print_figures(figures)
     except (MeasureError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    measure.print_figures(figures)
     return 0
 
 

@@ -153,10 +153,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = fold(folder, float(os.environ["SIGNOFF_TEMP"]))
+        measure.print_figures(figures)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    measure.print_figures(figures)
     return 0
 
 

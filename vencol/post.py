@@ -12,6 +12,7 @@ CC = 1e-12
 CH = 0.25e-12
 CINT = 2e-12
 PIXEL_BIAS = 0.3
+FULL_SCALE = 0.15
 # a search that lands at once reads code 0 and one more
 SEARCH_READS = 2
 
@@ -87,6 +88,9 @@ def substrate_figures(log, temp_c):
     if not (base["dg"] == 0 and base["dgb"] == 0 and common["dg"] == common["dgb"] != 0
             and pixel["dg"] == common["dg"] and pixel["dgb"] == 0):
         raise MeasureError("substrate: reads are not base, common, pixel alone")
+    clipped = [r["index"] for r in records if abs(r["out"]) > FULL_SCALE]
+    if clipped:
+        raise MeasureError(f"substrate: reads {clipped} lie beyond full scale, where a change is clipped")
     common_change = common["out"] - base["out"]
     pixel_change = pixel["out"] - base["out"]
     return {
