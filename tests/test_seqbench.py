@@ -59,3 +59,4 @@ def test_bench_and_reset_test_pass_on_the_sequencer(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "failures = 0" in lines
     assert "unknown_outputs = 0" in lines
+    assert "unknown_states = 0" in lines

@@ -129,11 +129,13 @@ def main(root="."):
         text = simulate(reset, log=logs / "vencol_seq_reset_tb.log")
         echo_failures(text)
         unknown = figure(text, "unknown_outputs")
-        print(f"seq_bench: {unknown} outputs unknown after reset", flush=True)
+        states = figure(text, "unknown_states")
+        print(f"seq_bench: {unknown} outputs and {states} state registers unknown after reset",
+              flush=True)
     except (BenchError, OSError) as error:
         print(f"seq_bench: {error}", file=sys.stderr)
         return 1
-    measure.print_figures({"failures": failures, "unknown_outputs": unknown})
+    measure.print_figures({"failures": failures, "unknown_outputs": unknown, "unknown_states": states})
     return 0
 
 

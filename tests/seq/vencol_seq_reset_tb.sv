@@ -45,6 +45,25 @@ module vencol_seq_reset_tb;
     end
   endtask
 
+  // state registers found unknown, each counted once
+  // An unknown phase reaches no output, because the next-phase case sends it
+  // to sleep, so the registers behind the outputs are checked on their own.
+  logic [3:0] unknown_state = 4'b0;
+
+  task automatic check_state(input string when);
+    logic [3:0] found;
+    string names[4];
+    names = '{"phase", "count", "tint_held", "reset_sync"};
+    found = {$isunknown(dut.phase), $isunknown(dut.count), $isunknown(dut.tint_held),
+             $isunknown(dut.reset_sync)};
+    for (int b = 0; b < 4; b++) begin
+      if (found[3-b] && !unknown_state[3-b]) begin
+        unknown_state[3-b] = 1'b1;
+        $display("FAIL at %0t: state %s is unknown %s", $time, names[b], when);
+      end
+    end
+  endtask
+
   // check every output change once reset has been asserted
   always @(pd or rst or clamp or sel or chop or valid or busy)
     if (checking) begin
@@ -68,6 +87,7 @@ module vencol_seq_reset_tb;
     #1;
     checking = 1'b1;
     check("1 ns after rst_n fell, clock unknown");
+    check_state("1 ns after rst_n fell, clock unknown");
 
     // run the clock with the inputs still unknown
     #9;
@@ -78,6 +98,7 @@ module vencol_seq_reset_tb;
     repeat (5) begin
       next_cycle();
       check("in reset, inputs unknown");
+      check_state("in reset, inputs unknown");
     end
 
     // define the inputs, then release between edges
@@ -90,6 +111,7 @@ module vencol_seq_reset_tb;
     repeat (4) begin
       next_cycle();
       check("after release");
+      check_state("after release");
     end
 
     // one read, a dark read, then sleep
@@ -100,6 +122,7 @@ module vencol_seq_reset_tb;
     repeat (34) begin
       next_cycle();
       check("in a read");
+      check_state("in a read");
     end
     tint = 7'd0;
     read = 1'b1;
@@ -108,9 +131,11 @@ module vencol_seq_reset_tb;
     repeat (26) begin
       next_cycle();
       check("in a dark read");
+      check_state("in a dark read");
     end
 
     $display("seq_bench.unknown_outputs = %0d", $countones(unknown));
+    $display("seq_bench.unknown_states = %0d", $countones(unknown_state));
     $finish;
   end
 
