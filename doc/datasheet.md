@@ -160,7 +160,7 @@ Each pixel heats by about 25 mK in a read and cools with a 10 ms time constant, 
 
 ## Layout
 
-![The drawn core, 96.4 um by 267 um (layout/core.py, drawn by layout/snapshot.py)](core_layout.png)
+![The drawn core, 96.4 um by 264.4 um (layout/core.py, drawn by layout/snapshot.py)](core_layout.png)
 
 The input pair is drawn in four halves in common-centroid order with dummies at the row ends, the two halves of each chopper are mirrored about the pair's axis, and Cint, Cc and the ballast are arrays of 18.25 um unit capacitors.
 
