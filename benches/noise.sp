@@ -1,12 +1,13 @@
 * vencol readout noise: block spectra for the read's folding
 
-* The ota's noise is taken from its schematic, whose devices the pre group
-* names; the drawn core's extraction does not keep those names.
-.include $ROOT/circuits/ota.spice
+* vencol/noise.py writes this deck out with the corner's header and netlist
+* in front, the sum over the extracted pre devices and the pair's gate
+* capacitance in place of the two markers below.
 
-* integrator ota with its own bias block, held at a dc output level by a
-* servo open above 1 Hz
-xota vdd 0 inp col vo iota pd pdb chop chopb ota
+* drawn core with its own bias block, read open loop from vref
+* sense joins col as in the column, and the servo's 1 F holds both at ac
+* ground below the read's band, so cint loads vo and col follows vo only at dc
+xcore vdd 0 col col inp vo cds cds rst rstb clamp chop chopb iota pd pdb core
 xbias_ota vdd 0 pd pdb iota ibuf_ota bias
 xdiode_ota_buf ibuf_ota ibuf_ota vdd vdd sg13_lv_pmos w=2u l=2u
 * start its bias core at the running point
@@ -14,11 +15,13 @@ xdiode_ota_buf ibuf_ota ibuf_ota vdd vdd sg13_lv_pmos w=2u l=2u
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+vclampgate clamp 0 0
 vchop chop 0 0
 vchopb chopb 0 {vdd}
 vinp inp 0 dc 0.45 ac 1
 cload vo 0 2p
-xcc vo cds cap_cmim w=25.8u l=25.8u
 vcds cds 0 0.33
 vlevel level 0 0
 efeedback feedback 0 vo level 1
@@ -54,22 +57,28 @@ vbpdb bpdb 0 {vdd}
 vbin bin 0 dc 0.33 ac 1
 cbout bout 0 5p
 
+* KLU breaks .noise
+.options sparse
+
 .control
 op
 let supply = v(vdd)
-let gate = @n.xota.xpaira1.nsg13_lv_pmos[cgg] + @n.xota.xpaira2.nsg13_lv_pmos[cgg]
+$GATE_SIDES
+let gate = gate_a
+if gate_b > gate_a
+  let gate = gate_b
+end
+echo "ota: gate side a $&gate_a side b $&gate_b"
 echo "ota: gate_farad $&gate"
 setplot const
 let supply = op1.supply
 destroy all
 
 * ota input noise at three output levels in each static chop state
-* Group pre holds the devices ahead of chopper 2, whose noise the chopper
-* moves: chopper 1, the input pair, the folding sinks with their
-* degeneration, and chopper 2's own switches, named one by one below. Group
-* post is every other source of the run (cascodes, load mirror, output stage,
-* bias devices and resistors), taken as the total less pre, so that a device
-* added later lands in post.
+* Group pre holds the extracted devices ahead of chopper 2, whose noise the
+* chopper moves: chopper 1, the input pair, the folding sinks with their
+* degeneration, and chopper 2's own switches. Group post is every other
+* source of the run, taken as the total less pre.
 let levels = vector(3)
 let levels[0] = 0.25
 let levels[1] = 0.45
@@ -91,14 +100,7 @@ while chopped < 2
     noise v(vo) vinp dec 20 0.1 1e9 1
     setplot previous
     let gain_squared = (onoise_spectrum / inoise_spectrum)^2
-    let pre = onoise_n.xota.xch1aa.nsg13_lv_nmos^2 + onoise_n.xota.xch1ab.nsg13_lv_nmos^2
-    let pre = pre + onoise_n.xota.xch1ba.nsg13_lv_nmos^2 + onoise_n.xota.xch1bb.nsg13_lv_nmos^2
-    let pre = pre + onoise_n.xota.xpaira1.nsg13_lv_pmos^2 + onoise_n.xota.xpaira2.nsg13_lv_pmos^2
-    let pre = pre + onoise_n.xota.xpairb1.nsg13_lv_pmos^2 + onoise_n.xota.xpairb2.nsg13_lv_pmos^2
-    let pre = pre + onoise_n.xota.xsinka.nsg13_lv_nmos^2 + onoise_n.xota.xsinkb.nsg13_lv_nmos^2
-    let pre = pre + onoise_n.xota.xdega.nr1^2 + onoise_n.xota.xdegb.nr1^2
-    let pre = pre + onoise_n.xota.xch2aa.nsg13_lv_nmos^2 + onoise_n.xota.xch2ab.nsg13_lv_nmos^2
-    let pre = pre + onoise_n.xota.xch2ba.nsg13_lv_nmos^2 + onoise_n.xota.xch2bb.nsg13_lv_nmos^2
+$PRE_SUM
     let post = onoise_spectrum^2 - pre
     let pre_density = sqrt(pre / gain_squared)
     let post_density = sqrt(post / gain_squared)

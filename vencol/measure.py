@@ -170,6 +170,57 @@ def current_to_out_rms(freq, density, cint, transfer, tint):
     return folded_integrator_rms(freq, density, transfer / cint, tint)
 
 
+def cds_weight(freq, delay):
+    """Power weight of the difference of two point samples of one process, delay apart."""
+    return 4.0 * np.sin(np.pi * np.asarray(freq, dtype=float) * delay) ** 2
+
+
+def cds_sampled_rms(freq, density, delay, top_decade=0.05):
+    """rms of the difference of two samples of a noise density, delay apart.
+
+    density is one-sided (units per root hertz) and is interpolated on its
+    log scale onto a grid fine enough for the weight's lobes. A spectrum
+    whose top decade still holds more than top_decade of the weighted power
+    was cut off short of its band and fails.
+    """
+    f = _finite(freq, "noise frequencies")
+    s = _finite(density, "noise density")
+    if f.shape != s.shape or f.size < 10:
+        raise MeasureError("noise: frequency and density differ in length or are too short")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("noise: frequencies are not positive and increasing")
+    if not delay > 0:
+        raise MeasureError("noise: the two samples must be apart in time")
+    if np.any(s < 0):
+        raise MeasureError("noise: a negative density")
+
+    # grid: log below a tenth of 1/delay, a fortieth of 1/delay a step up to
+    # 400/delay, then log again with the weight at its mean of 2
+    split = min(max(0.1 / delay, f[0]), f[-1])
+    knee = min(max(400.0 / delay, split), f[-1])
+    low = np.geomspace(f[0], split, 2000)
+    middle = np.arange(split, knee, 1.0 / (40.0 * delay))[1:]
+    top = np.geomspace(knee, f[-1], 2000)[1:] if knee < f[-1] else np.empty(0)
+    grid = np.concatenate([low, middle, [knee], top]) if knee > split else np.concatenate([low, top])
+    if np.all(s > 0):
+        fine = np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
+    else:
+        fine = np.interp(grid, f, s)
+    weight = np.where(grid > knee, 2.0, cds_weight(grid, delay))
+    integrand = fine ** 2 * weight
+    total = float(np.trapezoid(integrand, grid))
+    if not total > 0:
+        raise MeasureError("noise: the sampled spectrum holds no power")
+
+    # check the band reaches past the noise
+    last = grid >= f[-1] / 10.0
+    share = float(np.trapezoid(integrand[last], grid[last])) / total
+    if share > top_decade:
+        raise MeasureError(f"noise: {100 * share:.1f} % of the sampled power lies in the top"
+                           f" decade, so the band stops short of the noise")
+    return math.sqrt(total)
+
+
 def ktc_rms(capacitance, temp_c):
     """Sampled thermal noise on a capacitor, volts rms."""
     return math.sqrt(BOLTZMANN * (temp_c + CELSIUS) / capacitance)

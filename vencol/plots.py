@@ -197,7 +197,7 @@ def plot_noise(path, spec=SPEC):
     axis.set_xticks(positions)
     axis.set_xticklabels([label for _, label in NOISE_TERMS], fontsize=8, rotation=40, ha="right")
     axis.set_ylabel("mV rms at out")
-    axis.set_title("readout noise by term and trim code, estimate\nnoise bench, OTA schematic", fontsize=10)
+    axis.set_title("readout noise by term and trim code, estimate\nnoise bench, extracted core", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(True, axis="y")
     figure.tight_layout()
