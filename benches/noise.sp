@@ -58,7 +58,7 @@ vbin bin 0 dc 0.33 ac 1
 cbout bout 0 5p
 
 * KLU breaks .noise
-.options sparse
+.options sparse reltol=1e-4
 
 .control
 op

@@ -56,7 +56,7 @@ efeedback feedback 0 vo level 1
 gservo 0 col vo shifted 1.26e-11
 
 * KLU breaks .noise
-.options sparse
+.options sparse reltol=1e-4
 
 .control
 let levels = vector(3)

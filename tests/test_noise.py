@@ -322,3 +322,14 @@ def test_netlist_without_one_flat_core_fails():
         groups_of(schematic)
     with pytest.raises(MeasureError):
         noise.subckt_devices(CORE.replace("Cw0 xota_ga xota_tail 3e-14", "Cw0 xota_ga xota_tail three"))
+
+
+def test_transistor_line_with_a_terminal_missing_fails():
+    with pytest.raises(MeasureError, match="terminals"):
+        noise.subckt_devices(CORE.replace("Xm5 xota_sa xota_vbn xota_fa vss", "Xm5 xota_sa xota_vbn xota_fa"))
+
+
+def test_operating_point_from_the_transient_fallback_voids_the_run():
+    assert noise.deck_faults((CASES / "noise_transient_op.log").read_text()) == ["Note: Transient op started"]
+    assert noise.deck_faults((CASES / "noise_source_stepping.log").read_text()) == []
+    assert noise.deck_faults("Error: no such vector onoise_n.xcore.xm8.nsg13_lv_nmos\n")

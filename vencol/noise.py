@@ -88,7 +88,12 @@ def subckt_devices(text, name="core"):
             plain = [word for word in words[1:] if "=" not in word]
             if len(plain) < 2:
                 raise MeasureError(f"netlist: garbled device line {' '.join(words)!r}")
-            devices.append(Device(words[0], tuple(net.lower() for net in plain[:-1]), plain[-1].lower()))
+            device = Device(words[0], tuple(net.lower() for net in plain[:-1]), plain[-1].lower())
+            terminals = 4 if device.model in (NMOS, PMOS) else 3 if device.model in RESISTORS else None
+            if terminals is not None and len(device.nodes) != terminals:
+                raise MeasureError(f"netlist: {device.name} has {len(device.nodes)} terminals,"
+                                   f" {terminals} expected")
+            devices.append(device)
         elif kind == "c":
             if len(words) < 4:
                 raise MeasureError(f"netlist: garbled capacitor line {' '.join(words)!r}")
@@ -124,12 +129,12 @@ def expect(group, found, count):
 def pre_groups(devices):
     """The extracted devices ahead of chopper 2, by group, found from their nets.
 
-    Chopper 1 is the four nmos switches gated by chop or chopb between sense
-    or vref and the pair's gates; the pair is the pmos on those gates; chopper
-    2 is the chop-gated nmos on the pair's drains, the folding sinks the other
-    nmos there, and their degeneration the resistors on the sinks' sources.
-    Any count, or any other device on those nets, that differs from the drawn
-    core fails, so that no device falls into post unseen.
+    Chopper 1 is the four nmos switches that chop or chopb gate between sense
+    or vref and the pair's gates. The pair is the pmos on those gates. Chopper
+    2 is the chop-gated nmos on the pair's drains, and the folding sinks are
+    the other nmos there, with the resistors on their sources as degeneration.
+    A count that differs from the drawn core, or any other device on those
+    nets, fails, so that no device falls into post unseen.
     """
     mos = [d for d in devices if d.model in (NMOS, PMOS)]
     resistors = [d for d in devices if d.model in RESISTORS]
@@ -226,6 +231,8 @@ def spectra_deck(header, netlist, groups, gates, capacitors):
     title, _, body = template.partition("\n")
     terms = [contribution(d) for group, _ in PRE_GROUPS for d in groups[group]]
     pre = [f"    let pre = {terms[0]}^2"] + [f"    let pre = pre + {term}^2" for term in terms[1:]]
+    # Chopper 1 switches the whole gate net, so its extracted wire capacitance
+    # is added to the device's own cgg.
     sides = []
     for side, gate in zip("ab", sorted(gates)):
         device = next(d for d in groups["input pair"] if d.nodes[1] == gate)
@@ -244,8 +251,18 @@ def loop_deck(header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def deck_faults(log_text):
+    """Lines of an ngspice log that void its run."""
+    # An operating point that only the transient fallback reached is not the
+    # running point (one noise run from it read 988 mV at out), so it fails too.
+    return [line for line in log_text.splitlines()
+            if re.match(r"\s*(Error|error)\b", line) or "aborted" in line
+            or "no such vector" in line or "Timestep too small" in line
+            or "Transient op started" in line]
+
+
 def run_deck(folder, name, text, limit_s=RUN_LIMIT_S):
-    """Runs one deck in folder; returns its output, failing on any ngspice error."""
+    """Runs one deck in folder and returns its output, failing on any ngspice error."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
@@ -256,9 +273,7 @@ def run_deck(folder, name, text, limit_s=RUN_LIMIT_S):
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}: ngspice ran past {limit_s} s") from None
     log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
-    broken = [line for line in (result.stdout + "\n" + result.stderr).splitlines()
-              if re.match(r"\s*(Error|error)\b", line) or "aborted" in line
-              or "no such vector" in line or "Timestep too small" in line]
+    broken = deck_faults(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or broken:
         detail = broken[0].strip() if broken else f"exit {result.returncode}"
         raise MeasureError(f"{name} failed ({detail}); see {log}")
@@ -344,13 +359,17 @@ def broadband_rms(folder):
     The spectrum is taken at vo, so the clamp switch's own noise stays out of
     it and the clamp keeps its kT/C term. Both samples see the integrating
     loop's spectrum, weighted as one process at the two ends of the valid
-    window.
+    window. In reset the 60 kOhm resistor adds about the kT/C of Cint at vo,
+    which the reset term already holds.
     """
     worst = 0.0
     for level in range(LOOP_LEVELS):
         freq, density = read_spectrum(os.path.join(folder, f"noise_loop_{level}"))
         for delay in CDS_DELAYS:
-            worst = max(worst, measure.cds_sampled_rms(freq, density, delay))
+            sampled = measure.cds_sampled_rms(freq, density, delay)
+            print(f"noise: loop level {level}, samples {1e6 * delay:.1f} us apart:"
+                  f" {1e3 * sampled:.4f} mV rms at vo", flush=True)
+            worst = max(worst, sampled)
     return TRANSFER * worst
 
 
