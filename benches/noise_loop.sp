@@ -46,9 +46,9 @@ xblind col blind vdd 0 vdd 0 rowsel
 cdac col 0 0.15p
 
 * servo on the dc level of vo, open above about 1 Hz
-* A noiseless transconductance from vo to col damps the inductor, which
-* holds the exact dc level; g puts the servo's crossing near 1 Hz on Cint
-* and l its zero a few times lower.
+* The inductor holds the exact dc level, and a noiseless transconductance
+* from vo to col damps it. g puts the servo's crossing near 1 Hz on Cint,
+* and l puts its zero a few times lower.
 vlevel level 0 0
 eshift shifted level col 0 1
 lservo feedback col 5e10

@@ -177,7 +177,7 @@ def test_slow_noise_cancels_in_the_cds_difference():
     # a pole at 1 kHz is far below 1/dt, so the two samples nearly agree
     slow = measure.cds_sampled_rms(LOOP_FREQ, one_pole(1e-6, 1e3), 1.1e-6)
     assert slow == pytest.approx(one_pole_sampled(1e-6, 1e3, 1.1e-6), rel=0.02)
-    assert slow < 0.01 * math.sqrt(math.pi / 2 * 1e3) * 1e-6 * math.sqrt(2) * 10
+    assert slow < 0.15 * measure.band_rms(LOOP_FREQ, one_pole(1e-6, 1e3))
 
 
 def test_spectrum_cut_short_of_its_band_fails():
