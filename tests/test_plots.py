@@ -125,6 +125,17 @@ def test_noise_terms_read_from_the_post_log():
     assert terms["total_m63_mv"] == pytest.approx(0.829704)
 
 
+def test_noise_terms_skip_the_bench_progress_lines(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("noise: pre, input pair: Xm0 sg13_lv_pmos\n"
+                    + (CASES / "plots_noise_post.log").read_text()
+                    + "noise: loop level 0, samples 1.1 us apart: 0.9563 mV rms at vo\n")
+    assert plots.noise_terms(path)["ota_chopped_mv"] == pytest.approx(0.334963)
+    path.write_text("loop level 0: 0.9563 mV\n" + (CASES / "plots_noise_post.log").read_text())
+    with pytest.raises(MeasureError):
+        plots.noise_terms(path)
+
+
 def test_noise_terms_garbled_or_missing_fail(tmp_path):
     text = (CASES / "plots_noise_post.log").read_text()
     cases = {
@@ -145,7 +156,7 @@ def test_noise_terms_garbled_or_missing_fail(tmp_path):
 def test_noise_plot_fails_on_a_missing_corner(tmp_path):
     folder = tmp_path / "noise" / "tt"
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text((CASES / "plots_noise_post.log").read_text())
+    (folder / "command.log").write_text((CASES / "plots_noise_post.log").read_text())
     with pytest.raises(MeasureError, match="ss_cold"):
         plots.plot_noise(tmp_path / "noise.png", tmp_path)
 

@@ -166,11 +166,15 @@ def print_trim_table(spec=SPEC):
 # noise terms
 
 def noise_terms(path):
-    """Noise terms from the noise bench's post log; every line must be 'name = number'."""
+    """Noise terms from the noise bench's log.
+
+    Lines that begin with "noise:" report the bench's progress; every other
+    line must be 'name = number'.
+    """
     figures = {}
     for line in _read_text(path).splitlines():
         line = line.strip()
-        if not line:
+        if not line or line.startswith("noise:"):
             continue
         match = FIGURE_LINE.match(line)
         if not match:
@@ -185,7 +189,7 @@ def noise_terms(path):
 
 
 def plot_noise(path, spec=SPEC):
-    terms = {corner: noise_terms(Path(spec) / "noise" / corner / "post.log") for corner, _ in CORNERS}
+    terms = {corner: noise_terms(Path(spec) / "noise" / corner / "command.log") for corner, _ in CORNERS}
     plt = _pyplot()
     figure, axis = plt.subplots(figsize=(7.5, 4.5))
     width = 0.8 / len(CORNERS)
