@@ -45,12 +45,19 @@ xblock vdd 0 inc outc ibiasc pd pdb buffer
 irefc ibiasc 0 1e-6
 cloadc outc 0 5p
 
+* open copy closed at unity, to check H/(1-H) against its own break
+vincc incc 0 dc 0.33 ac 1
+xcopyc vdd 0 incc outcc outcc ibiascc pd pdb buffer_open
+irefcc ibiascc 0 1e-6
+cloadcc outcc 0 5p
+
 .control
 * sweep the input common mode
 set pms = ( )
 foreach cm 0.18 0.33 0.48
   alter vin dc = $cm
   alter vinc dc = $cm
+  alter vincc dc = $cm
   ac dec 40 1e3 1e9
 
   * loop gain of the open copy
@@ -71,6 +78,16 @@ foreach cm 0.18 0.33 0.48
   meas ac fcb when blockdb=0
   meas ac phb find blockph at=fcb
   let pmb = 180 + phb
+
+  * loop gain of the closed copy from its closed-loop response
+  let closecopy = v(outcc)/v(incc)
+  let copyloop = closecopy/(1 - closecopy)
+  let copydb = db(copyloop)
+  let copyph = 180/pi*cph(copyloop)
+  meas ac fcc when copydb=0
+  meas ac phc find copyph at=fcc
+  let pmc = 180 + phc
+  echo "check $cm V: open copy $&pm deg, closed copy $&pmc deg, block $&pmb deg"
 
   echo "input $cm V: crossing $&fmhz MHz, dc gain $&a0 dB, margin $&pm deg, block $&pmb deg"
   set pms = ( $pms $&pm )
