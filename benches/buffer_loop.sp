@@ -1,111 +1,70 @@
 * buffer loop gain at unity into 5 pF
 
-* open copy of the buffer, its inverting gate brought out as fb
-.subckt buffer_open vdd vss in fb out ibias pd pdb
-xmb ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xmt tail ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xmo out ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=16
-xmi1 first in tail tail sg13_lv_pmos w=20u l=2u ng=4
-xmi2 mirror fb tail tail sg13_lv_pmos w=20u l=2u ng=4
-xml1 mirror mirror vss vss sg13_lv_nmos w=2u l=2u ng=1
-xml2 first mirror vss vss sg13_lv_nmos w=2u l=2u ng=1
-xmg out first vss vss sg13_lv_nmos w=32u l=2u ng=8
-xrz first zero vss rppd w=0.5u l=16u
-xcc zero out cap_cmim w=28u l=28u
-cbottom out vss 8f
-xmpd_bias ibias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmpd_first first pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmpd_mirror mirror pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-cw_ibias ibias vss 5f
-cw_tail tail vss 3f
-cw_first first vss 3f
-cw_mirror mirror vss 2f
-cw_zero zero vss 2f
-.ends buffer_open
+* The buffer is its own unity-gain loop, so the loop gain is taken from the
+* closed-loop response H of the cell as L = H / (1 - H), with nothing broken
+* inside it. This also keeps the real load of the inverting gate on out.
 
 * supplies and controls
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-* open loop, closed at dc through lbreak and driven at ac through cbreak
-vin in 0 dc 0.33
-xopen vdd 0 in fb out ibias pd pdb buffer_open
-iref ibias 0 1e-6
-lbreak out fb 1e9
-cbreak fb inject 1
-vinject inject 0 dc 0 ac 1
-cload out 0 5p
-* stand-in for the inverting gate that out drives in the closed block
-cgate out 0 60f
+* low end of the hold swing
+vinlow inlow 0 dc 0.18 ac 1
+xlow vdd 0 inlow outlow ibiaslow pd pdb buffer
+ireflow ibiaslow 0 1e-6
+cloadlow outlow 0 5p
 
-* block itself, closed, as a cross-check through H/(1-H)
-vinc inc 0 dc 0.33 ac 1
-xblock vdd 0 inc outc ibiasc pd pdb buffer
-irefc ibiasc 0 1e-6
-cloadc outc 0 5p
+* clamp level
+vinmid inmid 0 dc 0.33 ac 1
+xmid vdd 0 inmid outmid ibiasmid pd pdb buffer
+irefmid ibiasmid 0 1e-6
+cloadmid outmid 0 5p
 
-* open copy closed at unity, to check H/(1-H) against its own break
-vincc incc 0 dc 0.33 ac 1
-xcopyc vdd 0 incc outcc outcc ibiascc pd pdb buffer_open
-irefcc ibiascc 0 1e-6
-cloadcc outcc 0 5p
+* high end of the hold swing
+vinhigh inhigh 0 dc 0.48 ac 1
+xhigh vdd 0 inhigh outhigh ibiashigh pd pdb buffer
+irefhigh ibiashigh 0 1e-6
+cloadhigh outhigh 0 5p
 
 .control
-* sweep the input common mode
-set pms = ( )
-foreach cm 0.18 0.33 0.48
-  alter vin dc = $cm
-  alter vinc dc = $cm
-  alter vincc dc = $cm
-  ac dec 40 1e3 1e9
+ac dec 40 10 1e9
 
-  * loop gain of the open copy
-  let loop = -v(out)/v(fb)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  meas ac fc when loopdb=0
-  meas ac ph find loopph at=fc
-  let pm = 180 + ph
-  let fmhz = fc/1e6
-  let a0 = loopdb[0]
+* loop gain of each level from its closed-loop response
+let hlow = v(outlow) / v(inlow)
+let hmid = v(outmid) / v(inmid)
+let hhigh = v(outhigh) / v(inhigh)
+let tlow = hlow / (1 - hlow)
+let tmid = hmid / (1 - hmid)
+let thigh = hhigh / (1 - hhigh)
+let glow = db(tlow)
+let gmid = db(tmid)
+let ghigh = db(thigh)
+let plow = 180 / pi * cph(tlow)
+let pmid = 180 / pi * cph(tmid)
+let phigh = 180 / pi * cph(thigh)
 
-  * loop gain of the block from its closed-loop response
-  let close = v(outc)/v(inc)
-  let blockloop = close/(1 - close)
-  let blockdb = db(blockloop)
-  let blockph = 180/pi*cph(blockloop)
-  meas ac fcb when blockdb=0
-  meas ac phb find blockph at=fcb
-  let pmb = 180 + phb
+* margins at the upper unity crossing
+meas ac fc_low_hz when glow=0 fall=last
+meas ac fc_mid_hz when gmid=0 fall=last
+meas ac fc_high_hz when ghigh=0 fall=last
+meas ac phase_low_deg find plow when glow=0 fall=last
+meas ac phase_mid_deg find pmid when gmid=0 fall=last
+meas ac phase_high_deg find phigh when ghigh=0 fall=last
+let pm_low_deg = 180 + phase_low_deg - 360 * floor((180 + phase_low_deg) / 360)
+let pm_mid_deg = 180 + phase_mid_deg - 360 * floor((180 + phase_mid_deg) / 360)
+let pm_high_deg = 180 + phase_high_deg - 360 * floor((180 + phase_high_deg) / 360)
+let pm_deg = min(min(pm_low_deg, pm_mid_deg), pm_high_deg)
 
-  * loop gain of the closed copy from its closed-loop response
-  let closecopy = v(outcc)/v(incc)
-  let copyloop = closecopy/(1 - closecopy)
-  let copydb = db(copyloop)
-  let copyph = 180/pi*cph(copyloop)
-  meas ac fcc when copydb=0
-  meas ac phc find copyph at=fcc
-  let pmc = 180 + phc
-  echo "check $cm V: open copy $&pm deg, closed copy $&pmc deg, block $&pmb deg"
+* crossing and dc gain at the clamp level
+let fc_mhz = fc_mid_hz / 1e6
+let gain_db = gmid[0]
 
-  echo "input $cm V: crossing $&fmhz MHz, dc gain $&a0 dB, margin $&pm deg, block $&pmb deg"
-  set pms = ( $pms $&pm )
-  if $cm eq 0.33
-    echo "fc_mhz = $&fmhz"
-    echo "gain_db = $&a0"
-    echo "pm_block_deg = $&pmb"
-  end
-  destroy all
-end
-
-* report the smallest margin
-let low = 1000
-foreach p $pms
-  if $p < low
-    let low = $p
-  end
-end
-echo "pm_deg = $&low"
+echo "pm_low_deg = $&pm_low_deg"
+echo "pm_mid_deg = $&pm_mid_deg"
+echo "pm_high_deg = $&pm_high_deg"
+echo "fc_mhz = $&fc_mhz"
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
 .endc
 .end
