@@ -54,9 +54,11 @@ rvref vref_src vref 50
 vvclamp vclamp_src 0 0.33
 rvclamp vclamp_src vclamp 50
 
-* bias current as the bias block gives it into the ota's diode, 2.13, 3.97 and
-* 7.86 uA at -20, 27 and 85 C, so each corner runs the ota at its own current
-.func ibias_a(t) {1e-6 * (3.969 + 0.05162 * (t - 27) + 2.663e-4 * (t - 27) * (t - 27))}
+* bias block of the column, one a copy
+* Its schematic is included rather than listed, so the core stays the only
+* cell of this configuration and each corner runs the ota at the current
+* that the bias block gives there.
+.include $ROOT/circuits/bias.spice
 
 * control levels, awake with the clamp closed
 vpd pd 0 0
@@ -73,7 +75,8 @@ vchopb_b chopb_b 0 0
 
 * integrating, chop state A
 xcore1 vdd 0 col1 sense1 vref vo1 cds1 vclamp rst_off rstb_off clamp chop_a chopb_a ibias1 pd pdb core
-bbias1 ibias1 0 i=ibias_a(temper)
+xbias1 vdd 0 pd pdb ibias1 ibuf1 bias
+xbufload1 ibuf1 ibuf1 vdd vdd sg13_lv_pmos w=2u l=2u
 vinj1 sense1 col1 dc 0 ac 0
 iinj1 0 col1 dc 0 ac 0
 cload1 vo1 0 2p
@@ -92,7 +95,8 @@ lhold1 vo1 col1 1e6
 
 * integrating, chop state B
 xcore2 vdd 0 col2 sense2 vref vo2 cds2 vclamp rst_off rstb_off clamp chop_b chopb_b ibias2 pd pdb core
-bbias2 ibias2 0 i=ibias_a(temper)
+xbias2 vdd 0 pd pdb ibias2 ibuf2 bias
+xbufload2 ibuf2 ibuf2 vdd vdd sg13_lv_pmos w=2u l=2u
 vinj2 sense2 col2 dc 0 ac 0
 iinj2 0 col2 dc 0 ac 0
 cload2 vo2 0 2p
@@ -109,7 +113,8 @@ lhold2 vo2 col2 1e6
 
 * reset, chop state A
 xcore3 vdd 0 col3 sense3 vref vo3 cds3 vclamp rst_on rstb_on clamp chop_a chopb_a ibias3 pd pdb core
-bbias3 ibias3 0 i=ibias_a(temper)
+xbias3 vdd 0 pd pdb ibias3 ibuf3 bias
+xbufload3 ibuf3 ibuf3 vdd vdd sg13_lv_pmos w=2u l=2u
 vinj3 sense3 col3 dc 0 ac 0
 iinj3 0 col3 dc 0 ac 0
 cload3 vo3 0 2p
@@ -125,7 +130,8 @@ rblind3 blind3 vb r={20e3*exp(-0.02*(temper-27))}
 
 * reset, chop state B
 xcore4 vdd 0 col4 sense4 vref vo4 cds4 vclamp rst_on rstb_on clamp chop_b chopb_b ibias4 pd pdb core
-bbias4 ibias4 0 i=ibias_a(temper)
+xbias4 vdd 0 pd pdb ibias4 ibuf4 bias
+xbufload4 ibuf4 ibuf4 vdd vdd sg13_lv_pmos w=2u l=2u
 vinj4 sense4 col4 dc 0 ac 0
 iinj4 0 col4 dc 0 ac 0
 cload4 vo4 0 2p
@@ -138,6 +144,9 @@ xpixgate4 col4 pix4 vdd 0 vdd 0 rowsel
 rpix4 pix4 vd r={20e3*exp(-0.02*(temper-27))}
 xblindgate4 col4 blind4 vdd 0 vdd 0 rowsel
 rblind4 blind4 vb r={20e3*exp(-0.02*(temper-27))}
+
+* start each bias core at its running point
+.nodeset v(xbias1.nb)=0.3 v(xbias1.pb)=0.7 v(xbias2.nb)=0.3 v(xbias2.pb)=0.7 v(xbias3.nb)=0.3 v(xbias3.pb)=0.7 v(xbias4.nb)=0.3 v(xbias4.pb)=0.7
 
 .control
 * voltage injection
