@@ -154,9 +154,11 @@ The attempts at the noise row at ff_hot (noise bench, schematic, estimate), wher
 |---|---|---|---|
 | 1 | first cut, unchopped, 10.6 mV; a degenerated copy reached 1.18 mV at tt but 76.9 dB of gain at ff_hot | 10.6 | the OTA's flicker |
 | 2 | chopped first stage, degenerated sinks and loads, bias rising with temperature, DAC on its own reference | 1.97 | the post-chopper bias noise through the mirror (1.17 mV), the PMOS pair's white noise (0.96 mV), the broadband term (1.03 mV) |
-| 3 | bias chain lengthened, quadrupled and bypassed, lean DAC | 1.24 | the PMOS pair's white noise with the kit's thermal-noise factor of 1.85 (0.97 mV), the loads' flicker (0.54 mV) |
+| 3 | bias chain lengthened, quadrupled and bypassed, lean DAC | 1.24 | the chopped term (chopper 1, the pair, the sinks and chopper 2, mostly the PMOS pair's white noise with the kit's thermal-noise factor of 1.85), 0.97 mV; the loads' flicker after chopper 2, 0.54 mV |
 
 At tt the estimate is 0.64 mV and at ss_cold 0.56 mV (attempt 3). Reaching 1 mV at ff_hot would take about 170 uA a side in the pair, beyond the power row, or an NMOS pair, which the specification excludes.
+
+Two later changes moved the figure without being attempts at it. The bias core went back to rppd, as the specification asks, so the OTA's current at ff_hot fell from 7.21 to 5.32 uA of iota: 1.45 mV at ff_hot (0.82 and 0.69 mV at tt and ss_cold, sweeps/bias_rppd.log, schematic). The bench then moved onto the extracted core and took its broadband term from a simulation of the integrating loop in place of a fixed feedback factor and unity-gain frequency: 1.53 mV at ff_hot, with the chopped term 1.09 mV, the broadband term 0.90 mV (most of it between 10 and 100 MHz, with a closed-loop peak near 60 MHz) and the term after chopper 2 0.49 mV; 0.88 and 0.70 mV at tt and ss_cold.
 
 ## Model and logic
 
