@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vencol.bench import Column, parse_options, rising, walk_onto
+from vencol.bench import Column, check_monotonic, next_search_code, parse_options, rising, walk_onto
 from vencol.measure import MeasureError
 from vencol.reads import read_log
 
@@ -183,13 +183,78 @@ class ReplayedColumn(LinearColumn):
 
 
 @pytest.mark.parametrize("name", [
-    "trim_recorded_high.log", "trim_recorded_low.log", "trim_recorded_in_range.log"])
+    "trim_recorded_high.log", "trim_recorded_low.log", "trim_recorded_in_range.log",
+    "trim_disordered_low.log", "trim_disordered_high.log"])
 def test_trim_retraces_recorded_transistor_searches(tmp_path, name):
     column = ReplayedColumn(name, tmp_path)
     assert len(column.blinds) == 1
     assert column.trim(blind=column.blinds.pop()) == column.recorded_trim["code"]
     assert column.asked == list(column.table)
     assert abs(column.trim_out) <= 0.0113
+
+
+def test_trim_fails_plainly_past_full_code_from_disordered_clipped_reads(tmp_path):
+    column = ReplayedColumn("trim_disordered_beyond.log", tmp_path)
+    with pytest.raises(MeasureError, match=r"beyond the DAC's range of codes -63 to \+63.*code \+66\.1"):
+        column.trim(blind=0.07)
+    assert column.asked == list(column.table)
+
+
+def test_order_check_skips_clipped_reads_in_either_order():
+    # the second of two clipped reads may lie 10 mV further out, at either end
+    check_monotonic({0: -0.2975, 16: -0.3075})
+    check_monotonic({16: -0.3075, 0: -0.2975})
+    check_monotonic({0: 0.3181, -16: 0.3283})
+    check_monotonic({0: -0.2975, 16: -0.3075, 32: -0.01, 33: 0.012})
+
+
+def test_order_check_still_holds_reads_inside_full_scale():
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({0: 0.05, 2: 0.01, 4: 0.04})
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({4: 0.04, 2: 0.01, 0: 0.05})
+    # a scatter inside the read's own tolerance passes
+    check_monotonic({0: 0.0100, 1: 0.0085})
+
+
+def test_order_check_refuses_clipped_sides_that_cross():
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({0: 0.3, 16: -0.3})
+    check_monotonic({0: -0.3, 16: 0.3})
+
+
+def test_search_takes_no_slope_from_clipped_reads():
+    # one read inside and two clipped ones: the next code comes from the nominal step
+    assert next_search_code({0: -0.2975, 16: -0.3075, 32: 0.0449}) == ("read", 30, None)
+    # two reads inside set the slope, the clipped ones do not move it
+    move = next_search_code({0: -0.2975, 16: -0.3075, 32: 0.0449, 30: 0.0013})
+    assert move[:2] == ("keep", 30)
+    assert move[2] == pytest.approx(0.0218)
+
+
+@pytest.mark.parametrize("offset, code", [(-63.3 * 0.0226, 63), (63.3 * 0.0226, -63)])
+def test_trim_keeps_full_code_within_half_a_code_of_zero(tmp_path, offset, code):
+    column = LinearColumn(offset, 0.0226, tmp_path)
+    assert column.trim() == code
+    assert abs(column.trim_out) <= 0.5 * 0.0226
+
+
+@pytest.mark.parametrize("offset, edge", [(-64.0 * 0.0226, "+63"), (64.0 * 0.0226, "-63")])
+def test_trim_fails_plainly_when_zero_lies_past_full_code(tmp_path, offset, edge):
+    column = LinearColumn(offset, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match=rf"beyond the DAC's range of codes -63 to \+63: code \{edge}"):
+        column.trim()
+    assert len(column.records) <= 6
+
+
+def test_log_holds_a_result_after_each_search(tmp_path):
+    column = LinearColumn(0.1, 0.0226, tmp_path)
+    column.trim()
+    column.read(code=column.trim_code, tint=41)
+    column.trim(tint=41)
+    lines = column.log().read_text().splitlines()
+    assert [line.split()[0] for line in lines] == ["read:", "read:", "trim:", "read:", "read:", "read:", "trim:"]
+    assert {record["tint"] for record in column.records[3:]} == {41}
 
 
 def test_replayed_column_refuses_a_code_it_never_read(tmp_path):

@@ -58,6 +58,7 @@ class Column:
         self.count = 0
         self.records = []
         self.search_reads = 0
+        self.searches = []
         self.largest_step = MAX_STEPS[0]
         self.lock = threading.Lock()
 
@@ -190,21 +191,22 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
     def log(self):
         """Writes the records in the form the figures read, and returns its path."""
         lines = [format_record(record) for record in self.records]
-        if hasattr(self, "trim_code"):
-            lines.insert(self.search_reads, f"trim: code {self.trim_code} out {self.trim_out!r}")
+        for after, code, out in reversed(self.searches):
+            lines.insert(after, f"trim: code {code} out {out!r}")
         path = self.folder / "reads.log"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def trim(self, blind=0.0):
+    def trim(self, blind=0.0, tint=40):
         """Finds the code whose zero-signal read lies nearest zero.
 
         Three reads where the column starts inside full scale: code 0, a code
         that the nominal step puts near zero, then the code that the slope
         between them gives, which is kept. A clipped read says only on which
-        side zero lies, so the step toward zero doubles while the reads stay
-        clipped, up to full code. A blind step moves the zero read as a
-        pixel-to-blind spread does.
+        side zero lies, so it takes no part in the slope, and the step toward
+        zero doubles while the reads stay clipped, up to full code. A column
+        whose zero lies more than half a code past full code fails. A blind
+        step moves the zero read as a pixel-to-blind spread does.
         """
         levels = {}
 
@@ -212,7 +214,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
             code = max(-CODE_LIMIT, min(CODE_LIMIT, int(code)))
             if code not in levels:
                 # the search only needs to land on a code, so it runs at the looser tolerance
-                levels[code] = self.read(code=code, dgb=blind, reltol=SEARCH_RELTOL)
+                levels[code] = self.read(code=code, dgb=blind, tint=tint, reltol=SEARCH_RELTOL)
                 check_monotonic(levels)
             return code
 
@@ -224,9 +226,13 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
             if move[0] == "keep":
                 break
             if move[0] == "beyond":
+                edge, slope = move[1], move[2]
+                found = f"code {edge:+d} still reads {levels[edge]:+.4f} V"
+                if slope:
+                    found += f", which the slope puts at code {edge - levels[edge] / slope:+.1f}"
                 raise MeasureError(
                     f"trim: the column offset lies beyond the DAC's range of codes -{CODE_LIMIT} to"
-                    f" +{CODE_LIMIT}: code {move[1]:+d} still reads {levels[move[1]]:+.3f} V")
+                    f" +{CODE_LIMIT}: {found} ({format_levels(levels)})")
             take(move[1])
         code = take(move[1])
         self.trim_code, self.trim_out = code, levels[code]
@@ -235,6 +241,7 @@ echo "read: index {index} code {signed} dg {dg!r} dgb {dgb!r} twake {int(twake)}
         inside = sorted(code for code, out in levels.items() if abs(out) <= LINEAR)
         self.slope = (levels[inside[-1]] - levels[inside[0]]) / (inside[-1] - inside[0])
         self.search_reads = len(self.records)
+        self.searches.append((self.search_reads, code, self.trim_out))
         if self.echo:
             print(f"trim: code {code} out {self.trim_out!r}", flush=True)
         return code
@@ -273,18 +280,29 @@ def format_levels(levels):
 
 
 def check_monotonic(levels, tolerance=2e-3):
-    """A higher code must never read lower, beyond the read's own scatter."""
-    codes = sorted(levels)
-    for low, high in zip(codes, codes[1:]):
+    """A higher code must never read lower, beyond the read's own scatter.
+
+    Only reads inside full scale take part. Clipped reads at two codes need
+    not follow the code's order, so a clipped read counts only for its side:
+    every read clipped high must lie at a higher code than every read clipped
+    low.
+    """
+    inside = sorted(code for code, out in levels.items() if abs(out) <= LINEAR)
+    for low, high in zip(inside, inside[1:]):
         if levels[high] < levels[low] - tolerance:
             raise MeasureError(f"trim: the DAC moves the output the wrong way ({format_levels(levels)})")
+    above = [code for code, out in levels.items() if out > LINEAR]
+    below = [code for code, out in levels.items() if out < -LINEAR]
+    if above and below and min(above) < max(below):
+        raise MeasureError(f"trim: the DAC moves the output the wrong way ({format_levels(levels)})")
 
 
 def next_search_code(levels):
     """The search's next step from the reads so far, as (what, code, slope).
 
     what is "read" for a code to read next, "keep" for the code to read last
-    and keep, and "beyond" when full code still reads clipped.
+    and keep, and "beyond" when full code still reads clipped or the slope
+    puts zero more than half a code past full code.
     """
     inside = sorted((code for code, out in levels.items() if abs(out) <= LINEAR),
                     key=lambda code: abs(levels[code]))
@@ -295,8 +313,11 @@ def next_search_code(levels):
         slope = (levels[other] - levels[near]) / (other - near)
         if slope <= 0:
             raise MeasureError(f"trim: the DAC moves the output the wrong way ({format_levels(levels)})")
-        code = max(-CODE_LIMIT, min(CODE_LIMIT, round(near - levels[near] / slope)))
-        return ("keep", code, slope)
+        exact = near - levels[near] / slope
+        if abs(exact) > CODE_LIMIT + 0.5:
+            edge = CODE_LIMIT if exact > 0 else -CODE_LIMIT
+            return ("read" if edge not in levels else "beyond", edge, slope)
+        return ("keep", max(-CODE_LIMIT, min(CODE_LIMIT, round(exact))), slope)
 
     # one read on the straight part: a second one by the nominal step
     if len(inside) == 1:
