@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from vencol.bench import Column, check_monotonic, next_search_code, parse_options, rising, walk_onto
+from vencol.bench import (Column, check_monotonic, next_search_code, parse_options, rising, run_odd_tint,
+                          run_trim_range, walk_onto)
 from vencol.measure import MeasureError
 from vencol.reads import read_log
 
@@ -281,3 +282,64 @@ def test_options_set_workers_and_tolerance_scale_in_either_order():
 def test_options_refuse_a_missing_or_garbled_value(words):
     with pytest.raises(ValueError):
         parse_options(words)
+
+
+class SpreadColumn(LinearColumn):
+    """A column at 27 C whose blind step moves the zero read as the bolometer current does.
+
+    One per cent of 15 uA is 150 nA, 10 codes of 15 nA at 22.6 mV a code.
+    """
+
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        self.offset = -dgb * 100 * 10 * self.per_code
+        return super().read(code, dg, dgb, twake, tint, reltol)
+
+
+def test_trim_range_takes_the_corner_spread_with_its_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SPREAD_INSIDE_PCT", "5.95")
+    figures = run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+    assert figures["blind_pct"] == pytest.approx(5.95)
+    assert figures["code"] == 60
+    figures = run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", -1)
+    assert figures["blind_pct"] == pytest.approx(-5.95)
+    assert figures["code"] == -60
+
+
+def test_trim_range_names_the_blind_step_of_a_refused_search(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SPREAD_OUTSIDE_PCT", "6.62")
+    column = SpreadColumn(0.0, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match=r"blind step -6\.62 %: trim: the column offset lies beyond"):
+        run_trim_range(column, "outside", -1)
+    assert (tmp_path / "reads.log").read_text().count("read:") == len(column.records)
+
+
+def test_trim_range_fails_without_the_corner_spread(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SPREAD_INSIDE_PCT", raising=False)
+    with pytest.raises(MeasureError, match="gives no inside spread"):
+        run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+    monkeypatch.setenv("SIGNOFF_SPREAD_INSIDE_PCT", "six")
+    with pytest.raises(MeasureError, match="not a number"):
+        run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+
+
+class ChopColumn(LinearColumn):
+    """A column whose unpaired chop cycle adds 8 mV at tint 41 and -8 mV at tint 43."""
+
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        self.offset = 0.030 + {41: 0.008, 43: -0.008}.get(tint, 0.0)
+        return super().read(code, dg, dgb, twake, tint, reltol)
+
+
+def test_odd_tint_reads_both_codes_at_each_tint(tmp_path):
+    column = ChopColumn(0.0, 0.0226, tmp_path)
+    figures = run_odd_tint(column)
+    # 30 mV trims to code -1 at tint 40, 38 mV to -2 at tint 41, 22 mV to -1 at tint 43
+    assert (figures["code_tint40"], figures["code_tint41"], figures["code_tint43"]) == (-1, -2, -1)
+    assert figures["zero_tint41_code40_mv"] == pytest.approx(38 - 22.6)
+    assert figures["zero_tint41_own_mv"] == pytest.approx(38 - 45.2)
+    assert figures["zero_tint43_code40_mv"] == pytest.approx(22 - 22.6)
+    assert figures["zero_tint43_own_mv"] == pytest.approx(22 - 22.6)
+    # tint 41's search skipped code -1, which is read after it; tint 43's search kept it
+    assert len(column.records) == 7
+    assert [record["tint"] for record in column.records] == [40, 40, 41, 41, 41, 43, 43]
+    assert (tmp_path / "reads.log").read_text().count("trim:") == 3

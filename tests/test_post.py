@@ -1,12 +1,13 @@
 """Bench figures from read records."""
 
+import sys
 from pathlib import Path
 
 import pytest
 
 from vencol import post
 from vencol.measure import MeasureError
-from vencol.reads import parse_log
+from vencol.reads import Follower, describe, follow, main, parse_log
 
 CASES = Path(__file__).parent / "cases"
 
@@ -203,3 +204,137 @@ def test_wake_ignores_the_walk_at_other_pixel_steps(tmp_path):
                          if not ("code 63 " in line and f"twake {post.SETTLED_WAKE}" in line)]
     with pytest.raises(MeasureError):
         post.wake_figures(write_log(tmp_path, renumber(without_reference)), 27.0)
+
+
+def range_text(drop=None, add=None):
+    lines = (CASES / "trim_range_record.log").read_text().splitlines()
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    return "\n".join(lines + ([add] if add else [])) + "\n"
+
+
+def test_trim_range_reads_a_trimmed_and_a_refused_search():
+    searches = post.trim_range_record(range_text())
+    assert len(searches) == 12
+    trimmed = searches[0]
+    assert (trimmed["corner"], trimmed["bench"], trimmed["result"]) == ("ss_cold", "trim_inside_low", "trimmed")
+    assert (trimmed["code"], trimmed["out_mv"], trimmed["blind_pct"]) == (60, 3.1, 14.37)
+    refused = searches[2]
+    assert (refused["result"], refused["code"], refused["blind_pct"]) == ("refused", 63, 15.74)
+    assert refused["out_mv"] == pytest.approx(-69.0)
+    assert searches[3]["code"] == -63 and searches[3]["out_mv"] == pytest.approx(295.0)
+
+
+def test_trim_range_table_puts_each_sign_in_its_column():
+    table = post.trim_range_table(post.trim_range_record(range_text()))
+    assert len(table) == 2 + 6
+    assert table[2] == "| -20 C | ss_cold | 14.37 | code +60, +3.1 mV | code -60, -2.4 mV |"
+    assert table[5] == ("| 27 C | tt | 6.62 | refused, code +63 reads -69 mV"
+                        " | refused, code -63 reads +295 mV |")
+
+
+def test_trim_range_refuses_swapped_signs():
+    text = range_text().replace("blind_pct=5.95", "blind_pct=+").replace(
+        "blind_pct=-5.95", "blind_pct=5.95").replace("blind_pct=+", "blind_pct=-5.95")
+    with pytest.raises(MeasureError, match="above and one below"):
+        post.trim_range_table(post.trim_range_record(text))
+
+
+def test_trim_range_fails_on_a_missing_repeated_or_broken_search():
+    with pytest.raises(MeasureError, match="no result for trim_inside_high at tt"):
+        post.trim_range_record(range_text(drop="trim_inside_high tt:"))
+    with pytest.raises(MeasureError, match="twice"):
+        post.trim_range_record(range_text(add="trim_inside_high tt: code=-59, out_mv=-2.4, reads=5, blind_pct=-5.95"))
+    # a search that failed before it reached full code could not run
+    crashed = ("trim_outside_low tt: the command of bench trim_outside_low exited with 1:"
+               " trim_outside_low: read 3 failed; see read003/read.log")
+    with pytest.raises(MeasureError, match="without reaching the DAC's range"):
+        post.trim_range_record(range_text(drop="trim_outside_low tt:", add=crashed))
+    with pytest.raises(MeasureError, match="not a number"):
+        post.trim_range_record(range_text().replace("code=59,", "code=five,"))
+    with pytest.raises(MeasureError, match="not a finite number"):
+        post.trim_range_record(range_text().replace("code=59,", "code=nan,"))
+    with pytest.raises(MeasureError, match="no blind_pct"):
+        post.trim_range_record(range_text(drop="trim_inside_low tt:",
+                                          add="trim_inside_low tt: code=59, out_mv=3.1, reads=5"))
+
+
+def test_trim_range_command_fails_on_a_missing_record(tmp_path, capsys):
+    assert post.main(["post", "trim-range", str(tmp_path / "absent.log")]) == 1
+    assert post.main(["post", "trim-range", str(CASES / "trim_range_record.log")]) == 0
+    assert "| 85 C | ff_hot | 2.41 |" in capsys.readouterr().out
+
+
+def test_follower_words_each_read_by_its_place_in_the_run():
+    search = {"index": 1, "code": 1, "dg": 0.0, "dgb": 0.0, "twake": 20, "tint": 40, "out": 0.0119356}
+    assert describe(search, False) == "search read 1 at code +1: +11.94 mV"
+    clipped = dict(search, code=-16, dgb=-0.03, out=0.329166)
+    assert describe(clipped, False) == "search read 1 at code -16, blind step -3.00 %: +329.17 mV (beyond full scale)"
+    assert describe(dict(search, out=-0.0102), True) == "zero pixel at code +1: -10.20 mV"
+    assert describe(dict(search, dg=0.0417, out=0.0804), True) == "+delta pixel (dg +0.0417) at code +1: +80.40 mV"
+    assert describe(dict(search, dg=-0.0417, out=-0.1009), True) == "-delta pixel (dg -0.0417) at code +1: -100.90 mV"
+
+
+def test_follower_prints_whole_lines_as_the_log_grows(tmp_path):
+    log = tmp_path / "spec" / "column" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    shown = []
+    follower = Follower(tmp_path, 0.0)
+    log.write_text(record(0, 0, 0.0, -0.0102) + "\n" + record(1, 1, 0.0, 0.0119)[:20])
+    follower.poll(shown.append)
+    assert shown == ["column tt: search read 0 at code +0: -10.20 mV"]
+    log.write_text(record(0, 0, 0.0, -0.0102) + "\n" + record(1, 1, 0.0, 0.0119) + "\n"
+                   + "trim: code 0 out -0.0102\n" + record(2, 0, 0.0417, 0.0804) + "\n")
+    follower.poll(shown.append)
+    assert shown[1:] == ["column tt: search read 1 at code +1: +11.90 mV",
+                         "column tt: trim code found: +0, reading -10.20 mV",
+                         "column tt: +delta pixel (dg +0.0417) at code +0: +80.40 mV"]
+    assert follower.unparsed == []
+
+
+def test_follower_skips_an_earlier_run_and_flags_a_garbled_record(tmp_path):
+    log = tmp_path / "spec" / "column" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(record(0, 0, 0.0, -0.0102) + "\n")
+    shown = []
+    follower = Follower(tmp_path, log.stat().st_mtime + 10)
+    follower.poll(shown.append)
+    assert shown == []
+    follower.since = 0.0
+    log.write_text("read: index 0 code zero\n")
+    follower.poll(shown.append)
+    assert follower.unparsed == ["read: index 0 code zero"]
+    assert "garbled" in shown[0]
+
+
+def run_script(tmp_path, body):
+    script = tmp_path / "run.py"
+    script.write_text("import pathlib, sys, time\n"
+                      "log = pathlib.Path(sys.argv[1]) / 'spec' / 'column' / 'tt' / 'command.log'\n"
+                      "log.parent.mkdir(parents=True, exist_ok=True)\n" + body)
+    shown = []
+    code = follow(tmp_path, [sys.executable, str(script), str(tmp_path)], interval=0.05, write=shown.append)
+    return code, shown
+
+
+def test_follow_ends_with_the_command_verdict_and_its_exit_code(tmp_path):
+    body = ("print('signoff first line', flush=True)\n"
+            "time.sleep(0.3)\n"
+            f"log.write_text({record(0, 0, 0.0, -0.0102)!r} + '\\n')\n"
+            "time.sleep(0.3)\n"
+            f"log.write_text({record(0, 0, 0.0, -0.0102)!r} + '\\n' + {record(1, 1, 0.0, 0.0119)!r} + '\\n')\n"
+            "print('verdict line')\n"
+            "sys.exit(3)\n")
+    code, shown = run_script(tmp_path, body)
+    assert code == 3
+    assert shown[0] == "signoff first line"
+    assert shown[-1] == "verdict line"
+    assert shown[1:-1] == ["column tt: search read 0 at code +0: -10.20 mV",
+                           "column tt: search read 1 at code +1: +11.90 mV"]
+
+
+def test_follow_fails_a_passing_run_whose_record_is_garbled(tmp_path):
+    code, shown = run_script(tmp_path, "log.write_text('read: index 0 out x\\n')\nprint('verdict line')\n")
+    assert code == 1
+    assert shown[-1] == "verdict line"
+    assert main(["reads", "follow", str(tmp_path)]) == 2

@@ -385,9 +385,31 @@ def run_trim(column):
 
 def run_trim_spread(column, blind):
     """The search on a column whose blind bolometer is off by a relative step."""
-    code = column.trim(blind=blind)
-    column.log()
+    try:
+        code = column.trim(blind=blind)
+    finally:
+        column.log()
     return {"code": float(code), "out_mv": 1e3 * column.trim_out, "reads": float(len(column.records))}
+
+
+def run_trim_range(column, side, sign):
+    """The search at the spread that the corner gives for this side of the trim range.
+
+    A blind above the pixel (sign +1) reads low at code 0. A search that fails
+    names its blind step, so that the record shows which spread it was.
+    """
+    name = f"SIGNOFF_SPREAD_{side.upper()}_PCT"
+    try:
+        spread = float(os.environ[name])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{name} is not a number: the corner gives no {side} spread") from None
+    blind = sign * spread / 100
+    try:
+        figures = run_trim_spread(column, blind)
+    except MeasureError as error:
+        raise MeasureError(f"blind step {100 * blind:+.2f} %: {error}") from None
+    figures["blind_pct"] = 100 * blind
+    return figures
 
 
 def rising(first, last):
@@ -459,6 +481,29 @@ def run_tint(column, tints=(40, 42, 43)):
     return {f"zero_tint{tint}_mv": 1e3 * level for tint, level in zip(tints, levels)}
 
 
+def run_odd_tint(column, tints=(41, 43), base=40):
+    """Zero-signal reads at odd tints, with the code found at tint 40 and the code found at each tint.
+
+    A read that a search at that tint already took at the code of tint 40 is
+    used again, since a read from sleep repeats exactly within one sample.
+    """
+    code = column.trim(tint=base)
+    figures = {f"code_tint{base}": float(code), f"zero_tint{base}_mv": 1e3 * column.trim_out}
+    for tint in tints:
+        first = len(column.records)
+        own = column.trim(tint=tint)
+        figures[f"code_tint{tint}"] = float(own)
+        figures[f"zero_tint{tint}_own_mv"] = 1e3 * column.trim_out
+
+        # the code of tint 40 at this tint, read again only if the search skipped it
+        taken = [record["out"] for record in column.records[first:]
+                 if record["code"] == code and record["tint"] == tint]
+        level = taken[0] if taken else column.read(code=code, tint=tint)
+        figures[f"zero_tint{tint}_code{base}_mv"] = 1e3 * level
+    column.log()
+    return figures
+
+
 # Benches whose figures are below a millivolt run at a tighter tolerance. At
 # 1e-4 a read lies 0.3 mV from one at 1e-5 and the INL at tt read 0.049 %;
 # at 5e-5 the read lies 0.08 mV off, the INL reads 0.013 to 0.019 % (0.006 at
@@ -473,10 +518,16 @@ RUNS = {
     "trim": run_trim,
     "wake": run_wake,
     "tint": run_tint,
+    "odd_tint": run_odd_tint,
     # a blind 3 % above or below the pixel puts the zero read past either end of full scale
     "trim_low": lambda column: run_trim_spread(column, 0.03),
     "trim_high": lambda column: run_trim_spread(column, -0.03),
     "trim_zero": lambda column: run_trim_spread(column, 0.0),
+    # spreads just inside and just outside the trim range, from the corner's parameters
+    "trim_inside_low": lambda column: run_trim_range(column, "inside", 1),
+    "trim_inside_high": lambda column: run_trim_range(column, "inside", -1),
+    "trim_outside_low": lambda column: run_trim_range(column, "outside", 1),
+    "trim_outside_high": lambda column: run_trim_range(column, "outside", -1),
 }
 
 

@@ -1,6 +1,9 @@
 """Figures of the column benches, computed after each ngspice run."""
 
+import math
 import os
+import re
+import sys
 
 from vencol import measure
 from vencol.measure import MeasureError
@@ -150,3 +153,113 @@ def wake_figures(log, temp_c, clock=100e-9, reference_cycles=SETTLED_WAKE, sweep
         settled = measure.settle_time(wakes, [r["out"] for r in sweep], reference["out"])
         worst = max(worst, settled)
     return {"settle_us": worst}
+
+
+# trim range record: each search's line in the output of signoff sim
+RANGE_CORNERS = (("ss_cold", -20.0), ("tt", 27.0), ("ff_hot", 85.0))
+RANGE_BENCHES = ("trim_inside_low", "trim_inside_high", "trim_outside_low", "trim_outside_high")
+RANGE_LINE = re.compile(r"^(?P<bench>trim_(?:inside|outside)_(?:low|high)) (?P<corner>[a-z_]+): (?P<rest>.*)$")
+REFUSED = re.compile(r"blind step (?P<blind>\S+) %: trim: the column offset lies beyond the DAC's range"
+                     r" of codes -63 to \+63: code (?P<code>\S+) still reads (?P<out>\S+) V")
+
+
+def _figure(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: not a finite number: {text!r}")
+    return value
+
+
+def trim_range_search(line):
+    """One search's result from its line: trimmed with a code, or refused past full code.
+
+    A search that failed in any other way could not run, so it fails here.
+    """
+    match = RANGE_LINE.match(line.strip())
+    if not match:
+        raise MeasureError(f"trim range: not a search's line: {line!r}")
+    rest = match["rest"]
+    result = {"bench": match["bench"], "corner": match["corner"]}
+    if rest.startswith("the command of bench"):
+        refused = REFUSED.search(rest)
+        if not refused:
+            raise MeasureError(f"trim range: {match['bench']} {match['corner']} failed without"
+                               f" reaching the DAC's range: {rest}")
+        result.update(result="refused", blind_pct=_figure(refused["blind"], line),
+                      code=_figure(refused["code"], line), out_mv=1e3 * _figure(refused["out"], line))
+        return result
+    figures = {}
+    for item in rest.split(", "):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise MeasureError(f"trim range: garbled figure {item!r} in {line!r}")
+        figures[name] = _figure(value, line)
+    missing = [name for name in ("code", "out_mv", "reads", "blind_pct") if name not in figures]
+    if missing:
+        raise MeasureError(f"trim range: no {', '.join(missing)} in {line!r}")
+    result.update(result="trimmed", blind_pct=figures["blind_pct"], code=figures["code"],
+                  out_mv=figures["out_mv"], reads=figures["reads"])
+    return result
+
+
+def trim_range_record(text):
+    """Every search of the record, by corner and bench; a missing or repeated one fails."""
+    found = {}
+    for line in text.splitlines():
+        if not RANGE_LINE.match(line.strip()):
+            continue
+        search = trim_range_search(line)
+        key = (search["corner"], search["bench"])
+        if key in found:
+            raise MeasureError(f"trim range: {key[1]} at {key[0]} appears twice")
+        found[key] = search
+    wanted = [(corner, bench) for corner, _ in RANGE_CORNERS for bench in RANGE_BENCHES]
+    missing = [f"{bench} at {corner}" for corner, bench in wanted if (corner, bench) not in found]
+    if missing:
+        raise MeasureError(f"trim range: no result for {', '.join(missing)}")
+    return [found[key] for key in wanted]
+
+
+def _cell(search):
+    if search["result"] == "trimmed":
+        return f"code {search['code']:+.0f}, {search['out_mv']:+.1f} mV"
+    return f"refused, code {search['code']:+.0f} reads {search['out_mv']:+.0f} mV"
+
+
+def trim_range_table(searches):
+    """Rows of temperature, corner, spread and both signs' results, in markdown."""
+    temps = dict(RANGE_CORNERS)
+    lines = ["| temperature | corner | spread (%) | blind above the pixel | blind below the pixel |",
+             "|---|---|---|---|---|"]
+    for corner, _ in RANGE_CORNERS:
+        for side in ("inside", "outside"):
+            low = next(s for s in searches if s["corner"] == corner and s["bench"] == f"trim_{side}_low")
+            high = next(s for s in searches if s["corner"] == corner and s["bench"] == f"trim_{side}_high")
+            if not low["blind_pct"] > 0 > high["blind_pct"]:
+                raise MeasureError(f"trim range: {side} searches at {corner} do not have a blind"
+                                   f" above and one below the pixel")
+            lines.append(f"| {temps[corner]:.0f} C | {corner} | {low['blind_pct']:.2f} | {_cell(low)}"
+                         f" | {_cell(high)} |")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] != "trim-range":
+        print("usage: python3 -m vencol.post trim-range RECORD", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[2], encoding="utf-8", errors="replace") as handle:
+            searches = trim_range_record(handle.read())
+        table = trim_range_table(searches)
+    except (MeasureError, OSError) as error:
+        print(f"trim range: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(table))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
