@@ -201,6 +201,29 @@ def test_trim_fails_plainly_past_full_code_from_disordered_clipped_reads(tmp_pat
     assert column.asked == list(column.table)
 
 
+@pytest.mark.parametrize("name", [
+    "trim_recorded_range_inside_high_tt.log", "trim_recorded_range_inside_high_hot.log",
+    "trim_recorded_range_inside_low_hot.log"])
+def test_trim_retraces_recorded_searches_past_disordered_clipped_reads(tmp_path, name):
+    # the clipped reads of these searches lie 10 mV further out at each step toward zero
+    column = ReplayedColumn(name, tmp_path)
+    code = column.trim(blind=column.blinds.pop())
+    assert code == column.recorded_trim["code"]
+    assert column.asked == list(column.table)
+    # the kept read lies within half a code of zero by the slope of the two reads nearest it
+    near = sorted((other for other in column.table if abs(column.table[other]) <= 0.15),
+                  key=lambda other: abs(column.table[other]))[:2]
+    per_code = abs(column.table[near[0]] - column.table[near[1]]) / abs(near[0] - near[1])
+    assert abs(column.trim_out) <= 0.5 * per_code
+
+
+def test_trim_refuses_a_recorded_search_past_full_code(tmp_path):
+    column = ReplayedColumn("trim_recorded_range_outside_high_tt.log", tmp_path)
+    with pytest.raises(MeasureError, match=r"beyond the DAC's range of codes -63 to \+63: code -63 still reads \+0\.0395 V"):
+        column.trim(blind=-0.0662)
+    assert column.asked == list(column.table)
+
+
 def test_order_check_skips_clipped_reads_in_either_order():
     # the second of two clipped reads may lie 10 mV further out, at either end
     check_monotonic({0: -0.2975, 16: -0.3075})
