@@ -47,7 +47,7 @@ The sequencer (rtl/vencol_seq.sv) takes clk, rst_n, read, tint[6:0] and twake[7:
 | valid | 5 | 0 | 1 | 0 | 1 | 0 | 1 |
 | end | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
 
-chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and both levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in both states. Any other tint leaves one or two unpaired cycles (tint 41 one more A, tint 42 one of each, tint 43 one more B), and at an odd tint only the trim code found at that tint removes their offset.
+chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and both levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in both states. Any other tint leaves one or two unpaired cycles (tint 41 one more A, tint 42 one of each, tint 43 one more B), and at an odd tint the unpaired cycle integrates the amplifier's offset for 100 ns. Over four mismatch samples at tt (`make odd-tint`, sweeps/odd_tint.log, extracted core), this moved the zero read from its level at tint 40 by -3.3 to +1.5 mV at tint 41 and by -0.7 to +3.3 mV at tint 43, and the two tints moved in opposite directions in each sample. That is less than half a code, so a search at tint 41 or 43 kept the code found at tint 40 in every sample, and every zero read at those tints lay between -7.3 and +2.4 mV. Without mismatch the move is 0.17 mV at tint 43 (sweeps/records.log).
 
 ## Results
 
@@ -101,15 +101,22 @@ Because the first stage is chopped, the amplifier's own offset no longer reaches
 
 ### Trim range
 
-The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given below in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)). The DAC spans 63 LSB each way, and the column's own offset before trim takes part of it first. The LSB of each corner stands for its temperature, from the dac bench of the run above. The offset is the worse end of the input offset before trim in that run (0.267 mV at col, mean -/+ 3 sigma at tt), which the two bolometers' conductance turns into a current. It was measured at tt only and is taken as the same voltage at the other temperatures.
+The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)), so 5.86 uA at -20 C, 15.0 uA at 27 C and 47.85 uA at 85 C. The DAC spans 63 LSB each way (13.9, 15.0 and 17.4 nA at ss_cold, tt and ff_hot, dac bench), and the column's own offset before trim takes part of it first. With that offset at the worse end of the input offset before trim (0.267 mV at col, mean -/+ 3 sigma over the 30 trim samples at tt, taken as the same voltage at every temperature), a pixel must match its blind within +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.12 % at 85 C. `make plots` computes these figures from a whole run with `trim_spread_pct` in vencol/plots.py.
 
-| temperature | corner | LSB (nA) | 63 LSB (nA) | bolometer current (uA) | offset before trim (nA) | spread (%) |
-|---|---|---|---|---|---|---|
-| 27 C | tt | 15.0 | 946 | 15.00 | 27 | 6.13 |
-| -20 C | ss_cold | 13.9 | 878 | 5.86 | 10 | 14.81 |
-| 85 C | ff_hot | 17.4 | 1099 | 47.85 | 85 | 2.12 |
+`make trim-range` shows the range with trim searches on the transistor column (extracted core, no mismatch) and writes sweeps/trim_range.log. At each temperature it searches at 0.97 of the range above, and at 1.05 of the whole 63 LSB, because a column without mismatch has no offset before trim to take off. Each spread is searched with the blind above and below the pixel. The table below is taken from that record (`python3 -m vencol.post trim-range sweeps/trim_range.log` prints it). A trimmed search gives the code it kept and what that code reads. A refused search stopped with the DAC's range named, and gives what full code still reads.
 
-The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %, so a pixel must match its blind within +/-2.12 % for the column to trim it at 85 C. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved. `make plots` prints this table from a whole run, using `trim_spread_pct` in vencol/plots.py.
+| temperature | corner | spread (%) | blind above the pixel | blind below the pixel |
+|---|---|---|---|---|
+| -20 C | ss_cold | 14.37 | code +59, -2.2 mV | code -61, -7.5 mV |
+| -20 C | ss_cold | 15.74 | refused, code +63 reads -34 mV | refused, code -63 reads +56 mV |
+| 27 C | tt | 5.95 | code +59, -0.1 mV | code -59, -3.3 mV |
+| 27 C | tt | 6.62 | refused, code +63 reads -57 mV | refused, code -63 reads +40 mV |
+| 85 C | ff_hot | 2.06 | code +55, -12.8 mV | code -55, -1.6 mV |
+| 85 C | ff_hot | 2.41 | refused, code +63 reads -48 mV | code -63, -0.1 mV |
+
+Every search inside the range trimmed to within half a code, and every search past 63 LSB was refused but one. At 85 C with the blind below the pixel, code -63 still reads within 0.2 mV of zero at 2.41 %, so on that side the DAC reaches further than the range states. At every temperature the stated range lies between the spreads that trimmed and those that were refused, so the record bears it out: +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.12 % at 85 C.
+
+The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved.
 
 ## Noise
 
