@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from vencol.bench import Column, parse_options, rising, walk_onto
+from vencol.bench import (Column, check_monotonic, next_search_code, parse_options, rising, run_odd_tint,
+                          run_trim_range, walk_onto)
 from vencol.measure import MeasureError
 from vencol.reads import read_log
 
@@ -183,13 +184,101 @@ class ReplayedColumn(LinearColumn):
 
 
 @pytest.mark.parametrize("name", [
-    "trim_recorded_high.log", "trim_recorded_low.log", "trim_recorded_in_range.log"])
+    "trim_recorded_high.log", "trim_recorded_low.log", "trim_recorded_in_range.log",
+    "trim_disordered_low.log", "trim_disordered_high.log"])
 def test_trim_retraces_recorded_transistor_searches(tmp_path, name):
     column = ReplayedColumn(name, tmp_path)
     assert len(column.blinds) == 1
     assert column.trim(blind=column.blinds.pop()) == column.recorded_trim["code"]
     assert column.asked == list(column.table)
     assert abs(column.trim_out) <= 0.0113
+
+
+def test_trim_fails_plainly_past_full_code_from_disordered_clipped_reads(tmp_path):
+    column = ReplayedColumn("trim_disordered_beyond.log", tmp_path)
+    with pytest.raises(MeasureError, match=r"beyond the DAC's range of codes -63 to \+63.*code \+66\.1"):
+        column.trim(blind=0.07)
+    assert column.asked == list(column.table)
+
+
+@pytest.mark.parametrize("name", [
+    "trim_recorded_range_inside_high_tt.log", "trim_recorded_range_inside_high_hot.log",
+    "trim_recorded_range_inside_low_hot.log"])
+def test_trim_retraces_recorded_searches_past_disordered_clipped_reads(tmp_path, name):
+    # the clipped reads of these searches lie 10 mV further out at each step toward zero
+    column = ReplayedColumn(name, tmp_path)
+    code = column.trim(blind=column.blinds.pop())
+    assert code == column.recorded_trim["code"]
+    assert column.asked == list(column.table)
+    # the kept read lies within half a code of zero by the slope of the two reads nearest it
+    near = sorted((other for other in column.table if abs(column.table[other]) <= 0.15),
+                  key=lambda other: abs(column.table[other]))[:2]
+    per_code = abs(column.table[near[0]] - column.table[near[1]]) / abs(near[0] - near[1])
+    assert abs(column.trim_out) <= 0.5 * per_code
+
+
+def test_trim_refuses_a_recorded_search_past_full_code(tmp_path):
+    column = ReplayedColumn("trim_recorded_range_outside_high_tt.log", tmp_path)
+    with pytest.raises(MeasureError, match=r"beyond the DAC's range of codes -63 to \+63: code -63 still reads \+0\.0395 V"):
+        column.trim(blind=-0.0662)
+    assert column.asked == list(column.table)
+
+
+def test_order_check_skips_clipped_reads_in_either_order():
+    # the second of two clipped reads may lie 10 mV further out, at either end
+    check_monotonic({0: -0.2975, 16: -0.3075})
+    check_monotonic({16: -0.3075, 0: -0.2975})
+    check_monotonic({0: 0.3181, -16: 0.3283})
+    check_monotonic({0: -0.2975, 16: -0.3075, 32: -0.01, 33: 0.012})
+
+
+def test_order_check_still_holds_reads_inside_full_scale():
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({0: 0.05, 2: 0.01, 4: 0.04})
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({4: 0.04, 2: 0.01, 0: 0.05})
+    # a scatter inside the read's own tolerance passes
+    check_monotonic({0: 0.0100, 1: 0.0085})
+
+
+def test_order_check_refuses_clipped_sides_that_cross():
+    with pytest.raises(MeasureError, match="wrong way"):
+        check_monotonic({0: 0.3, 16: -0.3})
+    check_monotonic({0: -0.3, 16: 0.3})
+
+
+def test_search_takes_no_slope_from_clipped_reads():
+    # one read inside and two clipped ones: the next code comes from the nominal step
+    assert next_search_code({0: -0.2975, 16: -0.3075, 32: 0.0449}) == ("read", 30, None)
+    # two reads inside set the slope, the clipped ones do not move it
+    move = next_search_code({0: -0.2975, 16: -0.3075, 32: 0.0449, 30: 0.0013})
+    assert move[:2] == ("keep", 30)
+    assert move[2] == pytest.approx(0.0218)
+
+
+@pytest.mark.parametrize("offset, code", [(-63.3 * 0.0226, 63), (63.3 * 0.0226, -63)])
+def test_trim_keeps_full_code_within_half_a_code_of_zero(tmp_path, offset, code):
+    column = LinearColumn(offset, 0.0226, tmp_path)
+    assert column.trim() == code
+    assert abs(column.trim_out) <= 0.5 * 0.0226
+
+
+@pytest.mark.parametrize("offset, edge", [(-64.0 * 0.0226, "+63"), (64.0 * 0.0226, "-63")])
+def test_trim_fails_plainly_when_zero_lies_past_full_code(tmp_path, offset, edge):
+    column = LinearColumn(offset, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match=rf"beyond the DAC's range of codes -63 to \+63: code \{edge}"):
+        column.trim()
+    assert len(column.records) <= 6
+
+
+def test_log_holds_a_result_after_each_search(tmp_path):
+    column = LinearColumn(0.1, 0.0226, tmp_path)
+    column.trim()
+    column.read(code=column.trim_code, tint=41)
+    column.trim(tint=41)
+    lines = column.log().read_text().splitlines()
+    assert [line.split()[0] for line in lines] == ["read:", "read:", "trim:", "read:", "read:", "read:", "trim:"]
+    assert {record["tint"] for record in column.records[3:]} == {41}
 
 
 def test_replayed_column_refuses_a_code_it_never_read(tmp_path):
@@ -216,3 +305,64 @@ def test_options_set_workers_and_tolerance_scale_in_either_order():
 def test_options_refuse_a_missing_or_garbled_value(words):
     with pytest.raises(ValueError):
         parse_options(words)
+
+
+class SpreadColumn(LinearColumn):
+    """A column at 27 C whose blind step moves the zero read as the bolometer current does.
+
+    One per cent of 15 uA is 150 nA, 10 codes of 15 nA at 22.6 mV a code.
+    """
+
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        self.offset = -dgb * 100 * 10 * self.per_code
+        return super().read(code, dg, dgb, twake, tint, reltol)
+
+
+def test_trim_range_takes_the_corner_spread_with_its_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SPREAD_INSIDE_PCT", "5.95")
+    figures = run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+    assert figures["blind_pct"] == pytest.approx(5.95)
+    assert figures["code"] == 60
+    figures = run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", -1)
+    assert figures["blind_pct"] == pytest.approx(-5.95)
+    assert figures["code"] == -60
+
+
+def test_trim_range_names_the_blind_step_of_a_refused_search(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SPREAD_OUTSIDE_PCT", "6.62")
+    column = SpreadColumn(0.0, 0.0226, tmp_path)
+    with pytest.raises(MeasureError, match=r"blind step -6\.62 %: trim: the column offset lies beyond"):
+        run_trim_range(column, "outside", -1)
+    assert (tmp_path / "reads.log").read_text().count("read:") == len(column.records)
+
+
+def test_trim_range_fails_without_the_corner_spread(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SPREAD_INSIDE_PCT", raising=False)
+    with pytest.raises(MeasureError, match="gives no inside spread"):
+        run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+    monkeypatch.setenv("SIGNOFF_SPREAD_INSIDE_PCT", "six")
+    with pytest.raises(MeasureError, match="not a number"):
+        run_trim_range(SpreadColumn(0.0, 0.0226, tmp_path), "inside", 1)
+
+
+class ChopColumn(LinearColumn):
+    """A column whose unpaired chop cycle adds 8 mV at tint 41 and -8 mV at tint 43."""
+
+    def read(self, code=0, dg=0.0, dgb=0.0, twake=20, tint=40, reltol=None):
+        self.offset = 0.030 + {41: 0.008, 43: -0.008}.get(tint, 0.0)
+        return super().read(code, dg, dgb, twake, tint, reltol)
+
+
+def test_odd_tint_reads_both_codes_at_each_tint(tmp_path):
+    column = ChopColumn(0.0, 0.0226, tmp_path)
+    figures = run_odd_tint(column)
+    # 30 mV trims to code -1 at tint 40, 38 mV to -2 at tint 41, 22 mV to -1 at tint 43
+    assert (figures["code_tint40"], figures["code_tint41"], figures["code_tint43"]) == (-1, -2, -1)
+    assert figures["zero_tint41_code40_mv"] == pytest.approx(38 - 22.6)
+    assert figures["zero_tint41_own_mv"] == pytest.approx(38 - 45.2)
+    assert figures["zero_tint43_code40_mv"] == pytest.approx(22 - 22.6)
+    assert figures["zero_tint43_own_mv"] == pytest.approx(22 - 22.6)
+    # tint 41's search skipped code -1, which is read after it; tint 43's search kept it
+    assert len(column.records) == 7
+    assert [record["tint"] for record in column.records] == [40, 40, 41, 41, 41, 43, 43]
+    assert (tmp_path / "reads.log").read_text().count("trim:") == 3
