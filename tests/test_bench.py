@@ -362,7 +362,9 @@ def test_odd_tint_reads_both_codes_at_each_tint(tmp_path):
     assert figures["zero_tint41_own_mv"] == pytest.approx(38 - 45.2)
     assert figures["zero_tint43_code40_mv"] == pytest.approx(22 - 22.6)
     assert figures["zero_tint43_own_mv"] == pytest.approx(22 - 22.6)
-    # tint 41's search skipped code -1, which is read after it; tint 43's search kept it
-    assert len(column.records) == 7
-    assert [record["tint"] for record in column.records] == [40, 40, 41, 41, 41, 43, 43]
+    # the kept code read again at tint 40; tint 41's search skipped code -1, which is
+    # read after it; tint 43's search kept it
+    assert figures["repeat_tint40_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert len(column.records) == 8
+    assert [record["tint"] for record in column.records] == [40, 40, 40, 41, 41, 41, 43, 43]
     assert (tmp_path / "reads.log").read_text().count("trim:") == 3

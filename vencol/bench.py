@@ -484,11 +484,14 @@ def run_tint(column, tints=(40, 42, 43)):
 def run_odd_tint(column, tints=(41, 43), base=40):
     """Zero-signal reads at odd tints, with the code found at tint 40 and the code found at each tint.
 
-    A read that a search at that tint already took at the code of tint 40 is
-    used again, since a read from sleep repeats exactly within one sample.
+    The kept code of tint 40 is read once more in a run of its own, so the
+    record shows that a read from sleep repeats within one mismatch sample.
+    A read that a search at an odd tint already took at that code is then
+    used again.
     """
     code = column.trim(tint=base)
     figures = {f"code_tint{base}": float(code), f"zero_tint{base}_mv": 1e3 * column.trim_out}
+    figures[f"repeat_tint{base}_mv"] = 1e3 * abs(column.read(code=code, tint=base) - column.trim_out)
     for tint in tints:
         first = len(column.records)
         own = column.trim(tint=tint)
