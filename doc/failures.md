@@ -70,7 +70,7 @@ In attempt 3 a ramp read at reltol 5e-5 took 21.5 s of CPU time alone (2.3 s of 
 
 **The white-noise target of 4.4 nV per root hertz at 85 C is out of reach for the PMOS pair.** The kit's sg13_lv PMOS model has a thermal-noise factor of 1.85, against 1.0 for NMOS, so a pair at 2 mS gives about 5 nV and the chopped terms measure 5.65 nV at ff_hot. Not fixed: see signoff/pending.
 
-**The function row at ss, 85 C and 1.14 V reads -29.4 % (column bench, extracted core), against 20 %.** The first cut read -31.3 % there. The simple estimate, G/(wu Cint) with wu of 1.07e9 rad/s and G of 3.2e-4 S, gives about -15 % with the CDS parasitics, and the same bench at tt and 85 C reads -18 %, so about half of the loss at slow transistors is not explained by the OTA's bandwidth; the settling of col after each chop toggle, slowest at ss, is the next suspect. Not fixed: see signoff/pending.
+**The function row at ss, 85 C and 1.14 V reads -29.4 % (column bench, extracted core), against 20 %.** The first cut read -31.3 % there, the chopped OTA on the rhigh bias -29.4 % and the same on the rppd bias -29.4 % (sweeps/hot_crossing.log). The model bench's block decks at that crossing (same log) give its terms: Cint at wcs, 2.22 pF, -10.1 %; the CDS divider, 0.781 against the drawn 0.8, -2.4 %; the hold term G/(wu Cint), x = 12.9 % with wu of 1.07e9 rad/s, -11.4 %; the row gate's 236 Ohm in series with the 6.27 kOhm pixel, which lowers the signal current by (R/(R + Rgate))^2, -7.1 %; the chopped integrator, -0.6 %; and the buffer, -0.1 %. They multiply to -28.3 %, and the model reads -29.0 %. The row gate's term was the part that G/(wu Cint), Cint and the CDS parasitics left unexplained. The terms other than the hold term take -19.1 % together, so the OTA's bandwidth alone cannot bring the crossing within 20 %. Not fixed: see signoff/pending.
 
 **The column woke in 3.0 us at tt (wake bench, extracted core), against 2 us and 1.3 us in the first cut.** At code 0 the read overshoots by 200 mV at a 0.8 us wake and is still 10 mV off the settled read at 2 us. The likely cause is the 5 pF bypass from iota to vdd, added against the bias chain's noise: it is discharged in power-down and charged at wake by the bias current, 2 uA at ss_cold, and the bias block's supply current took 1.21 us to settle to 0.1 % at ss_cold with it, against 0.50 us with 1 pF (a bias-only transient). The slow bias also leaves the OTA slow during the reads at a 2 us wake, the likely cause of the function row's -21.3 % at ss_cold. A 1 pF bypass keeps the noise estimate at 0.84 mV at tt (noise bench). The bypass was cut to 1 pF. The wake at tt came to 2.0 us (wake bench, extracted core), the function row at ss_cold to -15.8 % (column bench, extracted core), and the noise estimate rose to 0.84, 0.70 and 1.46 mV at tt, ss_cold and ff_hot (noise bench), a trade of the noise at ff_hot, which misses its row either way, for the wake and the gain. At ss_cold the wake was still 3.0 us: the 2 us read was 3 to 12 mV off the settled one.
 
