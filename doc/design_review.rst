@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed by reading before any circuit was designed. Each finding
 below names the case that failed, its severity, the change made to the plan and
-what now shows the case. The change to a chopped integrator was reviewed the
-same way, and three cases met while the first cut was used close the page. A
-case marked pending has no bench that shows it yet, and stands in
-``signoff/pending``.
+what now shows the case: a bench of signoff/vencol.toml (run in CI at tt,
+ss_cold and ff_hot unless it says otherwise), a record of sweeps/ made by a
+make target outside CI, or a test. The change to a chopped integrator was
+reviewed the same way, and three cases met while the first cut was used close
+the page (U1 to U3). A part of a case that no run shows is said so in its row.
 
 Plan review
 -----------
@@ -26,14 +27,18 @@ Plan review
      - serious
      - OTA unity-gain frequency of 160 MHz or more, compensated for the
        integrate-mode divider; series resistor in the reset path.
-     - column bench (gain error), ota_loop, ota_gain
+     - column bench (function rows); ota_loop (phase margin at the upper
+       crossing); ota_gain's unity-gain frequency at the three corners in
+       sweeps/blocks.md and at the crossings in sweeps/crossings.md
    * - 2
      - An OTA offset leaves the two bolometers at unequal bias, so a common
        change leaks through as 2 Vos / 0.3 V; 2 mV gives 37 dB.
      - serious
      - OTA offset 1 mV at 3 sigma and 0.5 mV systematic; auto-zero rejected
        because of its kT/C.
-     - substrate bench; ota_gain (systematic offset)
+     - substrate bench (one run a corner, no mismatch); ota_gain's systematic
+       offset at the three corners in sweeps/blocks.md. No run reads the
+       rejection over mismatch samples.
    * - 3
      - Row gates at 0.45 V conduct through their NMOS alone at ss_cold, and the
        pixel and blind currents flow in opposite directions; 500 Ohm gates give
@@ -41,21 +46,29 @@ Plan review
      - serious
      - Gates of 330 Ohm or less at ss_cold, drops within 0.3 mV; 31 unselected
        gates on col in every loop bench.
-     - rowsel bench; substrate bench
+     - rowsel bench's incremental resistance at the three corners in
+       sweeps/blocks.md and at the crossings in sweeps/crossings.md; the
+       substrate bench, which holds the effect of the two gates' difference.
+       No run measures the pixel and blind gates' drop and resistance
+       against each other.
    * - 4
      - Self-heating of 25 mK a read carries into the next read of the same
        pixel and bends a ramp read in one transient.
      - serious
      - Every read of a pixel is its own transient, starting at substrate
        temperature.
-     - vencol/bench.py (one ngspice run a read) in every column bench
+     - every column bench: vencol/bench.py runs each read as its own ngspice
+       transient from sleep
    * - 5
      - A corner read with no trim code sits 150 mV per mV of offset away from
        vclamp, outside the buffer range.
      - serious
      - Every column bench finds its own trim code first; buffer linear from
        0.16 to 0.50 V at ss_cold.
-     - vencol/bench.py trim search; buffer_range
+     - the trim search of every column bench; buffer_range at the three
+       corners in sweeps/blocks.md (out - in within 1 mV of its value at
+       0.33 V over the whole 0.10 to 0.60 V sweep; the band where the slope
+       is within 0.1 % of one is recorded too, and is narrower at ff_hot)
    * - 6
      - A fixed wake length could not measure settling, and the first crossing
        inside 1 mV was taken as settled; the DAC was never exercised.
@@ -71,31 +84,37 @@ Plan review
      - Icarus under d_cosim runs once a process, so each read is its own
        ngspice run; every run of a bench shares the header and seed that
        signoff writes, so the mismatch sample stays the same.
-     - column bench (column.repeat_mv, the kept code read again in a new run);
-       the trim bench's 30 samples differ
+     - sweeps/odd_tint.log (four mismatch samples at tt, the kept code of
+       tint 40 read again in a run of its own, repeat_tint40_mv, while the
+       samples' zero reads differ); the trim bench's 30 samples differ in
+       trim.vos_input_mv
    * - 8
      - .noise with the reset open has no DC operating point and reads low.
      - serious
      - .noise of each block at defined DC points, folded by the read.
-     - noise bench; tests/test_measure.py (5 nV per root hertz gives 0.27 mV)
+     - noise bench (the OTA held at three output levels in each chop state);
+       tests/test_measure.py (5 nV per root hertz gives 0.27 mV)
    * - 9
      - sel fell while out still tracked the reset level, moving out by
        (I pixel - I blind) Rrst.
      - minor
      - sel stays on until sleep.
-     - rtl/vencol_seq.sv; column bench
+     - seq_bench, which checks sel against the phase table in every cycle of
+       every read
    * - 10
      - Clamp and bleed leakage at ff_hot droops cds by 7.5 mV before the
        sample.
      - minor
      - Leakage budget of 0.3 mV over the valid window; short, long-channel
        switches.
-     - hold bench; ramp bench at ff_hot
+     - hold bench at the three corners in sweeps/blocks.md (0.023 mV at
+       ff_hot) and at the crossings in sweeps/crossings.md; ramp bench at
+       ff_hot
    * - 11
      - The DAC noise left out its bias current's own noise.
      - minor
-     - DAC noise simulated with the bias block feeding it.
-     - noise bench
+     - DAC noise simulated with its reference feeding it.
+     - noise bench (the DAC at codes 0, 8, +63 and -63)
    * - 12
      - A binary search stops a whole step from zero, 22.6 mV against 30 mV.
      - minor
@@ -105,12 +124,17 @@ Plan review
      - The sequencer had no reset, and valid fell on the edge where pd rose.
      - minor
      - rst_n asynchronous into sleep; valid ends a cycle before pd.
-     - rtl/vencol_seq.sv; seq_bench (pending)
+     - seq_bench (rows sequencer_bench, sequencer_reset and
+       sequencer_reset_state; pd is checked to rise a cycle after valid falls
+       in every read)
    * - 14
      - Sub-mV figures sit near ngspice's default tolerance.
      - minor
-     - reltol of 1e-5 in the ramp, substrate and column benches.
-     - the halving run is pending
+     - reltol of 5e-5 in the ramp and substrate benches, where halving it
+       moves each figure by less than a tenth of its limit; 1e-4 elsewhere.
+     - sweeps/records.log: both benches at 2.5e-5 at tt (INL 0.0140 against
+       0.0191 %, common change -0.009 against -0.015 mV), run on the bias
+       core before it moved to rppd
 
 Review of the chopped integrator
 --------------------------------
@@ -139,23 +163,29 @@ plan and the first cut's files.
      - chop is counted back from the end of integration, so every tint ends
        in a whole A cycle and even tints balance; the odd-tint residue is
        stated.
-     - rtl/vencol_seq.sv; tests/test_noise.py (pattern, tint 41 residue);
-       column reads at tint 40, 42 and 43 in sweeps/records.log
+     - seq_bench (the chop pattern at tint 41, 42 and 43); tests/test_noise.py
+       (pattern, tint 41 residue); column reads at tint 40, 42 and 43 in
+       sweeps/records.log, without mismatch; reads at tint 41 and 43 over four
+       mismatch samples, with the code of tint 40 and with their own, in
+       sweeps/odd_tint.log
    * - 16
      - The white-noise budget did not fit the power row: the pair alone is
        4.0 nV per root hertz at 1.6 mS and 85 C, the chopped sinks and the
        switches add to it, and 1.6 mS at 85 C costs the column 294 to 325 uW.
      - serious
      - e_n counts every device and switch (4.4 nV at 85 C); the OTA bias
-       rises with temperature so that the power row, judged at 27 C, holds.
-     - noise bench at ff_hot; power bench at tt
+       was made to rise with temperature (rhigh), which the specification
+       does not allow, so the bias core is rppd again and the row stays open
+       at ff_hot.
+     - noise bench at ff_hot (open, signoff/pending); power bench at tt
    * - 17
      - At 85 C the finite-gain error is G Tint / (2 Cint A), so an A that
        halves across the swing gives 122/A of INL, 1.22 % at A = 1e4.
      - serious
      - DC gain of 82 dB or more over vo = 0.25 to 0.65 V at ff_hot, unless
        the ramp bench there shows the INL within half its limit.
-     - ramp bench at ff_hot; ota_gain at the crossings
+     - ramp bench at ff_hot; ota_gain at the three corners in
+       sweeps/blocks.md and at the crossings in sweeps/crossings.md
    * - 18
      - The CI budget did not close: about 460 reads at 25 core-seconds, and
        about 115 minutes on a 2-core machine.
@@ -175,7 +205,8 @@ plan and the first cut's files.
        DAC to 0.05 % of full code (0.71 mV).
      - minor
      - col to 2 uV and the DAC to 0.02 % at full code.
-     - wake bench at ff_hot; dac bench (settle_us)
+     - wake bench at ff_hot; dac bench (dac.settle_us, printed in CI and held
+       to 0.5 us at the crossings in sweeps/crossings.md)
    * - 21
      - Chopper 1 moves the pair's gate capacitance between col and vref five
        million times a second, a switched conductance whose noise (about
@@ -188,9 +219,10 @@ plan and the first cut's files.
      - The chopper residue did not scale with G, and the DAC's full-code noise
        grew with an LSB bounded only at tt.
      - minor
-     - The residue scales with G; the LSB is held within 25 % at every corner
-       and the DAC's noise at 0.17 nA rms.
-     - noise bench; dac bench (dac_lsb rows)
+     - The residue scales with G; the LSB is held within 25 % at every
+       corner, and the DAC's term is folded at full code.
+     - noise bench (noise_full_code, the DAC at +63 and -63); dac bench
+       (dac_lsb rows)
    * - 23
      - With the pair chopped, the zero-code read no longer carries the pair's
        offset, so the reported input offset before trim means something
@@ -204,7 +236,8 @@ plan and the first cut's files.
        so it was not the reset level alone.
      - minor
      - T1 keeps rst high when tint is 0.
-     - rtl/vencol_seq.sv; the sequencer bench, not built yet
+     - seq_bench (dark reads at twake 0, 5 and 20, rst checked high through
+       T1)
 
 Cases found in use
 ------------------
@@ -220,16 +253,17 @@ These cases were met by running the first cut as a user would.
      - Severity
      - Fix
      - Covered by
-   * - 25
+   * - U1
      - At codes -63 and +63 with a +delta input, the DAC's 945 nA drives the
        OTA to a rail, so every wake reads the same clipped value and a slow DAC
        passes.
      - serious
-     - At each code the pixel is offset against the settled DAC current and
-       trimmed onto the target by a first long read; any wake read outside
-       +/-0.15 V fails.
+     - At each code the pixel is walked onto the target by reads at a 3 us
+       wake, and the settled read (10 us wake) at each code must lie inside
+       +/-0.15 V, since a clipped reference would hide a slow DAC; an early
+       read may leave full scale.
      - wake bench; tests/test_post.py
-   * - 26
+   * - U2
      - Bolometers held at 20 kOhm at every corner hide the 85 C load: with a
        TCR of -0.02 per K the bolometer is 6.3 kOhm at 85 C and 51 kOhm at
        -20 C, so G and the OTA noise share triple at ff_hot.
@@ -237,8 +271,9 @@ These cases were met by running the first cut as a user would.
      - The bench bolometers follow substrate temperature from 20 kOhm at 27 C
        in every bench and in every folding. The OTA was rebudgeted to
        1e9 rad/s at every corner; the noise row stays open at ff_hot.
-     - benches/include/fixture.inc; vencol/noise.py; ota_loop
-   * - 27
+     - every column bench (benches/include/fixture.inc); the noise bench's
+       fold (vencol/noise.py); ota_loop's bolometer load
+   * - U3
      - The noise row judged codes 0 and 8 only, while the shared bias noise
        grows with code up to 63.
      - serious
