@@ -97,7 +97,7 @@ The residue stays within 0.05 mV at every corner.
 
 Each column cancels its own offset with the 7-bit trim DAC at the virtual ground, 15 nA a code (about 22 mV at the output), up to +/-63 codes. You find the code with three reads at zero signal: one at code 0, one a nominal step away, and the code that the slope between them gives. The offset it leaves is within half a code plus the DAC's step error.
 
-Because the first stage is chopped, the amplifier's own offset no longer reaches the zero-code read. What the trim bench reports as input offset before trim is what remains: the two row gates' difference, the DAC at code 0, the clamp's charge, the charge that the chopper moves at each toggle and, at an odd tint, the unpaired chop cycle. A code found at one even tint holds at another. At an odd tint, find the code again, since the unpaired cycle adds G Vos 100 ns / Cint at vo.
+Because the first stage is chopped, the amplifier's own offset no longer reaches the zero-code read. What the trim bench reports as input offset before trim is what remains: the two row gates' difference, the DAC at code 0, the clamp's charge, the charge that the chopper moves at each toggle and, at an odd tint, the unpaired chop cycle. A code found at one even tint holds at another. At an odd tint the unpaired cycle adds G Vos 100 ns / Cint at vo, a few mV at 27 C (see the chop paragraph above), and 3.2 times more at 85 C, so find the code at the tint you read at.
 
 ### Trim range
 
