@@ -77,13 +77,13 @@ The sequencer (rtl/vencol_seq.sv) has the ports clk, rst_n, read, tint[6:0] and 
 | valid | 5 | 0 | 1 | 0 | 1 | 0 | 1 |
 | end | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
 
-chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and the two levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in A and B; any other leaves one or two unpaired cycles (tint 41 one more A, tint 43 one more B), whose offset the trim code found at that tint removes.
+chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are counted back from the last integrate cycle, so every tint ends on a whole A cycle and the two levels that the CDS compares are taken in state A. A tint that is a multiple of four spends equal time in A and B; any other leaves one or two unpaired cycles (tint 41 one more A, tint 43 one more B), whose offset the trim code found at that tint removes. Over four mismatch samples at tt the code found at tint 41 and 43 was the one found at tint 40 (sweeps/odd_tint.log).
 
 ## Running it
 
 The project needs `signoff`, the machine's sign-off tool (`signoff help`), together with ngspice, Icarus Verilog, KLayout with the kit's PCells, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
 
-On a fresh machine, this reads three pixels (zero, +delta and -delta) with the whole column and its sequencer at typical, after a trim search, and prints each read:
+On a fresh machine, this reads three pixels (zero, +delta and -delta) with the whole column and its sequencer at typical, after a trim search, and prints each read in millivolts as it finishes, then signoff's verdict on the column bench:
 
     make read
 
@@ -91,13 +91,24 @@ This builds everything (the sequencer, the core's layout and its extraction), ru
 
     make check
 
-While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, `make layout` draws the core into build/gds/core.gds, `make extract` extracts it, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install). Two longer runs are kept out of CI and their results are committed: `make crossings` runs each block's shortest bench at the crossings of the ranges into sweeps/crossings.md, and `make records` reads the column at tint 40, 42 and 43, runs the ramp and substrate benches at half their tolerance and the trim search from zero reads clipped at either end into sweeps/records.log, and `make model-records` runs the model over a 32-row frame at 50 Hz and over the whole range into sweeps/model_frame.log.
+While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corner, `make layout` draws the core into build/gds/core.gds, `make extract` extracts it, and `make plots` redraws the datasheet's curves from the last run (it needs matplotlib, which CI does not install). Longer runs are kept out of CI and their results are committed:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges | sweeps/crossings.md |
+| `make blocks` | the block benches that no CI row holds (OTA gain, bandwidth and systematic offset, buffer range, hold droop, row gate) at the three corners | sweeps/blocks.md |
+| `make hot-crossing` | the column bench and the model bench's block decks at ss, wcs, 1.14 V and 85 C | sweeps/hot_crossing.log |
+| `make trim-range` | trim searches at spreads just inside and just outside the stated trim range at -20, 27 and 85 C, both signs | sweeps/trim_range.log |
+| `make odd-tint` | zero reads at tint 41 and 43 over four mismatch samples, with the code of tint 40 and their own, and the kept code read again | sweeps/odd_tint.log |
+| `make records` | the column at tint 40, 42 and 43, the ramp and substrate benches at half their tolerance, the trim search from zero reads clipped at either end | sweeps/records.log |
+| `make model-records` | the model over a 32-row frame at 50 Hz and over the whole range | sweeps/model_frame.log |
+| `sweeps/bias_rppd.sh` | the noise, power, column and wake benches at each corner, run when the bias core moved to rppd | sweeps/bias_rppd.log |
 
 ## How the benches read the column
 
 Every read is its own ngspice transient from sleep, driven by vencol/bench.py, because the pixel starts each read at substrate temperature and Icarus under d_cosim runs once a process. All reads of a bench share the header that signoff writes, with its seed, so a trim search and the reads after it keep one mismatch sample. Each read runs in its own folder on one thread. signoff already runs one bench a core, so a bench takes its reads one at a time; `VENCOL_READ_WORKERS=4` lets reads that do not depend on each other run side by side while you work on one bench. The 10 MHz clock is a digital source that reaches only the sequencer; every other control input has 1 ns edges, and the sequencer's outputs reach the switches through kit cells. The drawn core enters every bench as its extraction, with each transistor's fingers merged back into one device (vencol/merge.py), which cuts the core from 315 devices to 35.
 
-Each bench that reads the column first finds its own trim code. From the read at code 0, a second code is placed by the nominal step of 24 mV a code, at least one code away, and the slope between the two gives the code that is read last and kept: three reads, or two when the slope lands on a code already read. A read outside +/-0.15 V may be clipped, so while the reads stay clipped the step toward zero doubles (16, 32 and 63 codes), a bracket of clipped reads is halved, and a column whose full code still reads clipped fails with the DAC's range named.
+Each bench that reads the column first finds its own trim code. From the read at code 0, a second code is placed by the nominal step of 24 mV a code, at least one code away, and the slope between the two gives the code that is read last and kept: three reads, or two when the slope lands on a code already read. A read outside +/-0.15 V may be clipped, and clipped reads at two codes need not follow the code's order, so a clipped read only tells on which side zero lies and takes no part in the slope or the order check. While the reads stay clipped the step toward zero doubles (16, 32 and 63 codes), a bracket of clipped reads is halved, and a column whose full code still reads clipped, or whose slope puts zero more than half a code past full code, fails with the DAC's range named.
 
 | bench | what it runs | reads a corner | figure |
 |---|---|---|---|
@@ -107,19 +118,19 @@ Each bench that reads the column first finds its own trim code. From the read at
 | trim | the trim search at zero signal, 30 mismatch samples at tt | 2 to 3 a sample | trim.offset_mv, trim.vos_input_mv |
 | wake | at codes -63, 0 and +63, reads at a 30-cycle wake that walk the pixel onto +50 mV, then a settled read (100 cycles) and wakes of 5, 8, 10, 12, 15 and 20 cycles | 27 to 32 | wake.settle_us |
 | power | one read, then sleep | 1 | power.active_uw, power.pd_ua |
-| noise | .noise of the OTA at three output levels in each chop state, split before and after chopper 2, of the DAC at codes 0, 8, +63 and -63, of the buffer; folded by the read, with the chop sign for the chopped terms | | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
+| noise | .noise of the extracted core's OTA at three output levels in each chop state, split before and after chopper 2 by the extracted devices' nets, of the integrating loop at vo, of the DAC at codes 0, 8, +63 and -63, of the buffer; folded by the read, with the chop sign for the chopped terms | | noise.cds_rms_mv and noise.cds_rms_full_mv, estimates |
 | dac | DC currents at codes 0, +/-1 and +/-63 after a wake, and its noise at full code | | dac.lsb_na, dac.sign_match_pct, dac.step_p1_lsb, dac.step_m1_lsb |
-| ota_loop | the core's loop gain integrating and in reset, in both chop states, its choppers driven through the column's drivers | | ota_loop.pm_deg at the upper crossing |
-| buffer_loop | loop gain at unity into 5 pF | | buffer_loop.pm_deg |
+| ota_loop | the core's loop gain integrating and in reset, in both chop states, its choppers driven through the column's drivers, from an operating point seeded by a settled transient of the same circuit and checked against it | | ota_loop.pm_deg at the upper crossing, ota_loop.op_error_mv |
+| buffer_loop | the buffer cell itself at unity gain into 5 pF at inputs of 0.18, 0.33 and 0.48 V, its loop gain taken from the closed-loop response H as H / (1 - H) | | buffer_loop.pm_deg, the smallest |
 | bias_start | pd release and supply ramps of 1 us and 1 ms | | bias_start.start_ratio |
-| core_loop | the drawn core alone, the same four loops (signoff/vencol_core.toml) | | core_loop.pm_deg |
+| core_loop | the drawn core alone, the same four loops on the bias block's current (signoff/vencol_core.toml) | | core_loop.pm_deg |
 | model | block decks for the model's parameters, then trim and nine ramp reads on the transistors and the same reads on the model (model/vencol_column.sv in Icarus) | 11 to 12 | model.agree_mv |
-| seq_bench | the sequencer's self-checking bench around the model, and its reset test with every input unknown, in Icarus | | seq_bench.failures, seq_bench.unknown_outputs |
+| seq_bench | the sequencer's self-checking bench around the model, and its reset test with every input unknown, which checks the outputs and the state registers, in Icarus | | seq_bench.failures, seq_bench.unknown_outputs, seq_bench.unknown_states |
 | seq_flow | the sequencer through the kit's stock OpenROAD flow (flow/seq_flow.sh), timed at the cells' slow and fast corners with a 5 % derate | | seq_flow.route_violations, seq_flow.setup_slack_ns, seq_flow.hold_slack_ns |
 
 A bench reads the column one read at a time, except the wake and model benches, which run three reads side by side (one folder and one thread each), because signoff starts them in the lock's row order, after the 30 trim samples.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so. The folding integrates each density against the read's window: uniform over the integration for the terms after chopper 2, and signed cycle by cycle by the chop pattern for the terms before it, so an offset or a flicker density ahead of chopper 2 folds to nearly nothing at an even tint. Chopper 1 also moves the pair's gate capacitance between col and vref at every toggle; its kT/C charge is a term of its own.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the readout noise is an estimate folded from .noise spectra, and says so. The folding integrates each density against the read's window: uniform over the integration for the terms after chopper 2, and signed cycle by cycle by the chop pattern for the terms before it, so an offset or a flicker density ahead of chopper 2 folds to nearly nothing at an even tint. Chopper 1 also moves the pair's gate capacitance between col and vref at every toggle; its kT/C charge is a term of its own. The broadband term is the noise at vo of the integrating loop on the extracted core, with the column's loads but without the bolometers' conductance, whose integration the fold already holds, weighted by what the CDS's two samples 1.1 to 1.5 us apart pass, 4 sin^2(pi f dt).
 
 ## Documents
 
