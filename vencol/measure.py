@@ -21,6 +21,17 @@ def _finite(values, what):
     return array
 
 
+def finite_number(text, where):
+    """A number read from a log; text that is not a finite number fails."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: not a finite number: {text!r}")
+    return value
+
+
 def bolometer_ohm(temp_c, r_ref=20e3, temp_ref_c=27.0, tcr=-0.02):
     """Bench bolometer resistance at a substrate temperature."""
     return r_ref * math.exp(tcr * (temp_c - temp_ref_c))

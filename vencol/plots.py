@@ -56,16 +56,6 @@ def _pyplot():
     return plt
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: not a finite number: {text!r}")
-    return value
-
-
 def _read_text(path):
     try:
         return Path(path).read_text(encoding="utf-8", errors="replace")
@@ -120,7 +110,7 @@ def log_figure(path, name):
             found.append(match["value"])
     if len(found) != 1:
         raise MeasureError(f"{path}: {len(found)} lines of {name}, one expected")
-    return _number(found[0], f"{path}: {name}")
+    return measure.finite_number(found[0], f"{path}: {name}")
 
 
 def trim_offset_mv(spec=SPEC, corner=TRIM_CORNER):
@@ -181,7 +171,7 @@ def noise_terms(path):
             raise MeasureError(f"{path}: garbled line {line!r}")
         if match["name"] in figures:
             raise MeasureError(f"{path}: {match['name']} printed twice")
-        figures[match["name"]] = _number(match["value"], f"{path}: {match['name']}")
+        figures[match["name"]] = measure.finite_number(match["value"], f"{path}: {match['name']}")
     missing = [name for name, _ in NOISE_TERMS if name not in figures]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")

@@ -163,16 +163,6 @@ REFUSED = re.compile(r"blind step (?P<blind>\S+) %: trim: the column offset lies
                      r" of codes -63 to \+63: code (?P<code>\S+) still reads (?P<out>\S+) V")
 
 
-def _figure(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: not a finite number: {text!r}")
-    return value
-
-
 def trim_range_search(line):
     """One search's result from its line: trimmed with a code, or refused past full code.
 
@@ -188,15 +178,15 @@ def trim_range_search(line):
         if not refused:
             raise MeasureError(f"trim range: {match['bench']} {match['corner']} failed without"
                                f" reaching the DAC's range: {rest}")
-        result.update(result="refused", blind_pct=_figure(refused["blind"], line),
-                      code=_figure(refused["code"], line), out_mv=1e3 * _figure(refused["out"], line))
+        result.update(result="refused", blind_pct=measure.finite_number(refused["blind"], line),
+                      code=measure.finite_number(refused["code"], line), out_mv=1e3 * measure.finite_number(refused["out"], line))
         return result
     figures = {}
     for item in rest.split(", "):
         name, equals, value = item.partition("=")
         if not equals:
             raise MeasureError(f"trim range: garbled figure {item!r} in {line!r}")
-        figures[name] = _figure(value, line)
+        figures[name] = measure.finite_number(value, line)
     missing = [name for name in ("code", "out_mv", "reads", "blind_pct") if name not in figures]
     if missing:
         raise MeasureError(f"trim range: no {', '.join(missing)} in {line!r}")
