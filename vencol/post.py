@@ -1,6 +1,5 @@
 """Figures of the column benches, computed after each ngspice run."""
 
-import math
 import os
 import re
 import sys
