@@ -31,10 +31,11 @@ cout out 0 5p
 rout out vclamp_src 10meg
 
 * controls: reset released at 100 ns, then 40 cycles of 100 ns in state A alone,
-* or chopped A B B A as the sequencer runs them, with 20 toggles and a last whole A cycle
+* or chopped A B B A as the sequencer runs them, with 20 toggles and a last
+* whole A cycle, and the clamp opened at their end
 vpd_in pd_in 0 0
 vrst_in rst_in 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-vclamp_in clamp_in 0 {vdd}
+vclamp_in clamp_in 0 pwl(0 {vdd} 4100n {vdd} 4101n 0)
 vsel_in sel_in 0 {vdd}
 vchop_in chop_in 0 pulse(0 {vdd} 200n 1n 1n 199n 400n 10)
 vcode6 code6 0 0
@@ -50,9 +51,9 @@ iinject 0 col dc 0
 * start the bias core at its running point
 .nodeset v(xcolumn.xbias.nb)=0.3 v(xcolumn.xbias.pb)=0.7
 
-* the reads' tolerance and largest step, so that the chopper's kicks are
-* resolved as in the reads
-.options method=gear reltol=1e-4 xtrtol=7
+* The charge of a toggle is still 30 % off at reltol 1e-4 and moves by about
+* 1 % from 1e-5 to 5e-6, so the deck runs at 1e-5.
+.options method=gear reltol=1e-5
 
 .control
 let supply = 0
@@ -60,10 +61,11 @@ op
 let supply = v(vdd)
 setplot const
 let level_high = op1.supply
+let level_half = level_high / 2
 destroy all
-save xcolumn.vo
+save xcolumn.vo rst_in clamp_in
 
-* vo from 50 ns after the reset opens to the end of the last A cycle, at the
+* vo from 50 ns after the reset opens to 5 ns before the clamp opens, at the
 * kept code and a signal current either way, in state A alone and then chopped
 foreach code $CODES
   let magnitude = abs($code)
@@ -86,11 +88,16 @@ foreach code $CODES
     alter @vchop_in[pulse] = [ 0 $&chop_level 200n 1n 1n 199n 400n 10 ]
     foreach inject 75e-9 -75e-9
       alter iinject dc = $inject
-      tran 1n 4.1u 0 4n
-      meas tran vo_start find v(xcolumn.vo) at=150n
-      meas tran vo_end find v(xcolumn.vo) at=4095n
+      tran 1n 4.12u 0 4n
+      meas tran reset_open when v(rst_in)=$&level_half fall=1
+      meas tran clamp_open when v(clamp_in)=$&level_half fall=1
+      let start_at = reset_open + 49.5n
+      let end_at = clamp_open - 5.5n
+      meas tran vo_start find v(xcolumn.vo) at=$&start_at
+      meas tran vo_end find v(xcolumn.vo) at=$&end_at
       let step = vo_end - vo_start
-      echo "model: chop code $code toggles $toggles inject $inject span 3.945e-6 step $&step"
+      let span = end_at - start_at
+      echo "model: chop code $code toggles $toggles inject $inject span $&span step $&step"
       destroy all
     end
   end

@@ -52,11 +52,15 @@ vcode0 code0 0 0
 
 * Cint has no dc path, so col follows vo less a shift through an inductor
 * that opens above a fraction of a hertz; its ammeter reads what col takes
-vshift shift 0 0
+vshift shift 0 dc 0 ac 0
 eservo servo 0 xcolumn.vo shift 1
 lservo servo servo_meter 1e6
 vservo_meter servo_meter col 0
 iinject 0 col dc 0 ac 0
+
+* vo can be forced at its level, so that the servo drives col alone
+rforce xcolumn.vo vo_force 1e12
+vforce vo_force 0 0.45
 
 * cds held at a level through an inductor while the clamp is open
 vcds_level cds_level 0 0.33
@@ -114,6 +118,33 @@ foreach scale 1 0.5
   destroy all
 end
 alter vconductance dc = 1
+alter @iinject[acmag] = 0
+
+* col's own capacitance and conductance, the bolometers off and vo forced at
+* its level: the conductance at 10 Hz, the capacitance at 100 kHz, Cint included
+alter vconductance dc = 0
+op
+let vo_level = v(xcolumn.vo)
+alter vforce dc = $&vo_level
+destroy all
+alter rforce = 1e-3
+alter lservo = 1e-6
+alter @vshift[acmag] = 1
+ac lin 1 10 10
+let admittance = i(vservo_meter) / v(col)
+let siemens = real(admittance)
+echo "model: col_low siemens $&siemens"
+destroy all
+ac lin 1 1e5 1e5
+let admittance = i(vservo_meter) / v(col)
+let farad = imag(admittance) / (2 * pi * 1e5)
+let loss = real(admittance)
+echo "model: col_high farad $&farad siemens $&loss"
+destroy all
+alter @vshift[acmag] = 0
+alter lservo = 1e6
+alter rforce = 1e12
+alter vconductance dc = 1
 
 * branch currents and the dac at each code, at mid swing
 foreach code $CODES
@@ -156,6 +187,7 @@ alter vcode0 dc = 0
 
 * cds divider, buffer and leakage with the clamp open, at cds levels
 alter vclamp_in dc = 0
+alter @iinject[acmag] = 1
 foreach level 0.13 0.18 0.21 0.25 0.29 0.33 0.37 0.41 0.45 0.48 0.53
   alter vcds_level dc = $level
   op
@@ -170,5 +202,6 @@ foreach level 0.13 0.18 0.21 0.25 0.29 0.33 0.37 0.41 0.45 0.48 0.53
   echo "model: divider level $level_text ratio $&ratio"
   destroy all
 end
+
 .endc
 .end

@@ -73,8 +73,9 @@ alter @iinject[acmag] = 0
 * switch charges; the stretch in state a alone gives the drift that the
 * column's own current adds, which the groups' steps then lose
 save xcolumn.vo xcolumn.cds out vclamp
-* the transient runs at the reads' tolerance, since the op's stalls the kit's devices
-option reltol=1e-4 vntol=1e-6 abstol=1e-12
+* the transient keeps the op's reltol but looser vntol and abstol, since the
+* op's stall the kit's devices
+option reltol=1e-5 vntol=1e-6 abstol=1e-12
 tran 0.5n 2.2u 0 1n
 meas tran vo_reset find v(xcolumn.vo) at=95n
 meas tran vo_open find v(xcolumn.vo) at=150n

@@ -13,6 +13,14 @@ module vencol_column (
   localparam int Rows = 32;
   localparam int Points = 16;
 
+  // scalars that a parameter file must give
+  string required [0:29] = '{
+    "temp_c", "bolometer_ohm", "tcr", "g_thermal", "c_thermal", "pixel_bias", "blind_bias",
+    "pixel_series_ohm", "blind_series_ohm", "vref", "vclamp", "col_rest_a", "col_rest_s",
+    "col_cap", "cint", "wu", "rrst", "charge_reset", "charge_chop_ab", "charge_chop_ba",
+    "chop_gain", "cc", "ch", "cp", "charge_clamp", "cds_leak_a", "tau_buffer", "tau_bias",
+    "tau_dac", "step_ns"};
+
   // bench bolometers and references
   real temp_c = 27.0;
   real bolometer_ohm = 20e3;
@@ -27,11 +35,15 @@ module vencol_column (
   real vclamp = 0.33;
 
   // col: other currents and conductance at vref
+  // col_rest_s (the conductance besides the bolometers) and col_cap (the
+  // capacitance besides Cint) are measured by model_col with vo forced.
   real col_rest_a = 0.0;
   real col_rest_s = 0.0;
   real col_cap = 0.0;
 
   // trim dac, current into col by raw code
+  // lsb_a fills the drawn table only: a parameter file gives the current of
+  // each code it is read at, so a file that names lsb_a is refused.
   real lsb_a = 15e-9;
   real dac_a [0:127];
   logic dac_given [0:127];
@@ -52,12 +64,13 @@ module vencol_column (
   // cds and buffer
   real cc = 1e-12;
   real ch = 0.25e-12;
-  real cp = 0.0;
+  real cp = 0.08e-12;
   real charge_clamp = 0.0;
   real cds_leak_a = 0.0;
   int  buffer_points = 0;
   real buffer_in [0:Points-1];
   real buffer_out [0:Points-1];
+  // buffer settling from a 10 mV step in model_wake
   real tau_buffer = 0.0;
 
   // wake
@@ -65,6 +78,12 @@ module vencol_column (
   real tau_dac = 0.0;
 
   real step_ns = 1.0;
+
+  // what a parameter file gave
+  logic from_file = 1'b0;
+  string given [$];
+  logic curve_given [0:Points-1][0:2];
+  logic buffer_given [0:Points-1][0:1];
 
   // state
   real rise [0:Rows-1];
@@ -92,12 +111,19 @@ module vencol_column (
   endfunction
 
   // read parameters from +params=FILE
+  // With a file, every parameter the model uses must come from it: the drawn
+  // values above serve only a run with no file at all.
   task automatic read_params();
     string path, line, name, tail;
     real value;
     int fd, fields, index;
     for (int i = 0; i < 128; i++) dac_given[i] = 1'b0;
+    for (int i = 0; i < Points; i++) begin
+      for (int j = 0; j < 3; j++) curve_given[i][j] = 1'b0;
+      for (int j = 0; j < 2; j++) buffer_given[i][j] = 1'b0;
+    end
     if (!$value$plusargs("params=%s", path)) return;
+    from_file = 1'b1;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
     while (!$feof(fd)) begin
@@ -106,6 +132,10 @@ module vencol_column (
       fields = $sscanf(line, "%s %g", name, value);
       if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
       if (fields != 2) $fatal(1, "model: no value in the line '%s' of %s", line, path);
+      if (has_name(name)) $fatal(1, "model: parameter %s given twice in %s", name, path);
+      given.push_back(name);
+
+      // trim dac table, dac_p0 to dac_p63 and dac_m0 to dac_m63
       index = -1;
       if (name.len() > 4 && name.substr(0, 3) == "dac_") begin
         tail = name.substr(5, name.len() - 1);
@@ -117,12 +147,15 @@ module vencol_column (
         dac_given[index] = 1'b1;
         continue;
       end
+
+      // table rows, index after the last underscore
       if (name.len() > 5 && (name.substr(0, 4) == "curve" || name.substr(0, 4) == "buffe")) begin
         tail = name.substr(name.len() - 2, name.len() - 1);
         if (tail.substr(0, 0) == "_") tail = tail.substr(1, 1);
         index = tail.atoi();
         if (index < 0 || index >= Points) $fatal(1, "model: table index out of range in %s", name);
       end
+
       if (name == "temp_c") temp_c = value;
       else if (name == "bolometer_ohm") bolometer_ohm = value;
       else if (name == "tcr") tcr = value;
@@ -137,7 +170,6 @@ module vencol_column (
       else if (name == "col_rest_a") col_rest_a = value;
       else if (name == "col_rest_s") col_rest_s = value;
       else if (name == "col_cap") col_cap = value;
-      else if (name == "lsb_a") lsb_a = value;
       else if (name == "cint") cint = value;
       else if (name == "wu") wu = value;
       else if (name == "rrst") rrst = value;
@@ -156,23 +188,59 @@ module vencol_column (
       else if (name == "step_ns") step_ns = value;
       else if (name.substr(0, 8) == "curve_vo_") begin
         curve_vo[index] = value;
+        curve_given[index][0] = 1'b1;
         if (index >= curve_points) curve_points = index + 1;
-      end else if (name.substr(0, 10) == "curve_err_a") curve_err_a[index] = value;
-      else if (name.substr(0, 10) == "curve_err_b") curve_err_b[index] = value;
-      else if (name.substr(0, 9) == "buffer_in_") begin
+      end else if (name.substr(0, 10) == "curve_err_a") begin
+        curve_err_a[index] = value;
+        curve_given[index][1] = 1'b1;
+      end else if (name.substr(0, 10) == "curve_err_b") begin
+        curve_err_b[index] = value;
+        curve_given[index][2] = 1'b1;
+      end else if (name.substr(0, 9) == "buffer_in_") begin
         buffer_in[index] = value;
+        buffer_given[index][0] = 1'b1;
         if (index >= buffer_points) buffer_points = index + 1;
-      end else if (name.substr(0, 10) == "buffer_out_") buffer_out[index] = value;
-      else $fatal(1, "model: unknown parameter %s in %s", name, path);
+      end else if (name.substr(0, 10) == "buffer_out_") begin
+        buffer_out[index] = value;
+        buffer_given[index][1] = 1'b1;
+      end else $fatal(1, "model: unknown parameter %s in %s", name, path);
     end
     $fclose(fd);
+    check_given(path);
   endtask
 
-  // ideal dac steps where the file gives none
+  function automatic logic has_name(input string name);
+    foreach (given[i]) if (given[i] == name) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // stop on anything the file left out
+  task automatic check_given(input string path);
+    string missing;
+    missing = "";
+    foreach (required[i]) if (!has_name(required[i])) missing = {missing, " ", required[i]};
+    if (curve_points < 2) missing = {missing, " curve_vo_0 curve_vo_1"};
+    for (int i = 0; i < curve_points; i++) begin
+      if (!curve_given[i][0]) missing = {missing, $sformatf(" curve_vo_%0d", i)};
+      if (!curve_given[i][1]) missing = {missing, $sformatf(" curve_err_a_%0d", i)};
+      if (!curve_given[i][2]) missing = {missing, $sformatf(" curve_err_b_%0d", i)};
+    end
+    if (buffer_points < 2) missing = {missing, " buffer_in_0 buffer_in_1"};
+    for (int i = 0; i < buffer_points; i++) begin
+      if (!buffer_given[i][0]) missing = {missing, $sformatf(" buffer_in_%0d", i)};
+      if (!buffer_given[i][1]) missing = {missing, $sformatf(" buffer_out_%0d", i)};
+    end
+    if (missing.len() > 0) $fatal(1, "model: %s lacks%s", path, missing);
+  endtask
+
+  // drawn dac steps, for a run with no file
   task automatic fill_dac();
+    if (from_file) return;
     for (int magnitude = 0; magnitude < 64; magnitude++) begin
-      if (!dac_given[magnitude]) dac_a[magnitude] = magnitude * lsb_a;
-      if (!dac_given[magnitude + 64]) dac_a[magnitude + 64] = -magnitude * lsb_a;
+      dac_a[magnitude] = magnitude * lsb_a;
+      dac_a[magnitude + 64] = -magnitude * lsb_a;
+      dac_given[magnitude] = 1'b1;
+      dac_given[magnitude + 64] = 1'b1;
     end
   endtask
 
@@ -255,6 +323,10 @@ module vencol_column (
       row = (row + 1) % Rows;
       cool(row, now_s);
     end
+
+    // a code the file gives no current for
+    if (!dac_given[code])
+      $fatal(1, "model: the parameter file gives no dac_%s%0d", code[6] ? "m" : "p", code[5:0]);
 
     // pixel and blind through their row gates
     err = ota_error(vo, chop);

@@ -21,12 +21,20 @@ SEQUENCER_SOURCE = ROOT / "rtl" / "vencol_seq.sv"
 COLUMN = ROOT / "circuits" / "column.spice"
 # ideal output levels of the ramp reads, volts
 RAMP = (-0.12, -0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09, 0.12)
-RAMP_RELTOL = "1e-4"
+# The zero read at tt moved by 0.20 mV from reltol 1e-4 to 5e-5, by 0.13 mV from
+# 5e-5 to 2.5e-5 and by 0.01 mV from 2.5e-5 to 1.25e-5, so the ramp reads at 2.5e-5.
+RAMP_RELTOL = "2.5e-5"
 # bench bolometers and references, as in the read fixture
 PIXEL_SOURCE = 0.75
 BLIND_SOURCE = 0.15
 VREF = 0.45
 VCLAMP = 0.33
+BOLOMETER_OHM = 20e3
+TCR = -0.02
+G_THERMAL = 1e-7
+C_THERMAL = 1e-9
+# the model's time step
+STEP_NS = 1.0
 DRAWN_CINT = 2e-12
 DRAWN_CC = 1e-12
 DRAWN_CH = 0.25e-12
@@ -35,6 +43,7 @@ CDS_SPAN = 0.13
 CURVE_POINTS = 9
 # cds levels of the buffer and divider, at least
 CDS_POINTS = 9
+DECKS = ("model_col", "model_chop", "model_switch", "model_wake")
 
 
 def number(text, line):
@@ -99,8 +108,10 @@ def bolometer_siemens(temp_c):
 
 def column_params(records, temp_c, codes):
     """Model parameters from the column's operating points and transfers."""
-    params = {"temp_c": temp_c, "vref": VREF, "vclamp": VCLAMP,
-              "pixel_bias": PIXEL_SOURCE - VREF, "blind_bias": VREF - BLIND_SOURCE}
+    params = {"temp_c": temp_c, "bolometer_ohm": BOLOMETER_OHM, "tcr": TCR,
+              "g_thermal": G_THERMAL, "c_thermal": C_THERMAL, "vref": VREF, "vclamp": VCLAMP,
+              "pixel_bias": PIXEL_SOURCE - VREF, "blind_bias": VREF - BLIND_SOURCE,
+              "step_ns": STEP_NS}
 
     # input error over vo in each chop state
     curve = need(records, "curve", 2 * CURVE_POINTS, ("state", "vo", "error", "into"))
@@ -154,11 +165,21 @@ def column_params(records, temp_c, codes):
     if added <= 0:
         raise MeasureError(f"block records: the bolometers lower the integrator's capacitance ({added:.3g} F)")
     wu = (branches(1.0) - branches(0.5)) / added
-    cint = farad[1.0] - branches(1.0) / wu
+
+    # col's own conductance and capacitance, vo forced and the bolometers off
+    rest_s = one_field(records, "col_low", "siemens")
+    loaded = one_field(records, "col_high", "farad")
+    if rest_s < 0:
+        raise MeasureError(f"block records: col conducts {rest_s:.3g} S besides the bolometers")
+    cint = farad[1.0] - (branches(1.0) + rest_s) / wu
     if cint <= 0:
         raise MeasureError(f"block records: integrator capacitance {cint:.4g} F")
+    if loaded <= cint:
+        raise MeasureError(f"block records: col's load {loaded:.4g} F is no more than Cint {cint:.4g} F")
     params["cint"] = cint
     params["wu"] = wu
+    params["col_rest_s"] = rest_s
+    params["col_cap"] = loaded - cint
 
     # cds divider and buffer
     cds = need(records, "cds", CDS_POINTS, ("level", "output", "leak"), at_least=True)
@@ -183,12 +204,20 @@ def column_params(records, temp_c, codes):
     return params
 
 
-def block_deck(name, header, netlist, codes=(0,)):
+def scale_reltol(text, scale):
+    """The deck with every reltol it sets multiplied by scale."""
+    if scale == 1:
+        return text
+    return re.sub(r"(?i)\breltol=([0-9.eE+-]+)", lambda found: f"reltol={float(found.group(1)) * scale:.4g}", text)
+
+
+def block_deck(name, header, netlist, codes=(0,), scale=1):
     """A block deck of benches/ with the corner's header and netlist put in front."""
     template = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = template.partition("\n")
     body = body.replace("$CODES", " ".join(str(int(code)) for code in codes))
     body = body.replace("$ROOT", str(ROOT))
+    body = scale_reltol(body, scale)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
             f"{bench.Column(ROOT, header, netlist, 27).core_include()}\n"
             f".include {COLUMN}\n{body}")
@@ -252,6 +281,12 @@ def chop_params(records, params, code):
         if row["span"] <= 0:
             raise MeasureError(f"block records: chop span of {row['span']:.3g} s")
         patterns.setdefault(int(row["toggles"]), []).append(row)
+
+    # each run's span is found from its own reset and clamp edges, and the
+    # drifts compare only over one span
+    spans = [row["span"] for row in rows]
+    if max(spans) - min(spans) > 1e-9:
+        raise MeasureError(f"block records: chop runs span {min(spans):.6g} to {max(spans):.6g} s")
     if sorted(patterns) != [0, max(patterns)] or max(patterns) <= 0:
         raise MeasureError(f"block records: chop runs with {sorted(patterns)} toggles, 0 and more expected")
     fits = {}
@@ -273,12 +308,17 @@ def chop_params(records, params, code):
 
 
 def wake_params(records):
-    """Time constants of the bias and the trim dac after power-down is released."""
+    """Time constants of the bias and the trim dac after power-down is released, and of the buffer."""
     wake = need(records, "wake", 1, ("tau_bias", "tau_dac"))[0]
     for name in ("tau_bias", "tau_dac"):
         if not 0 < wake[name] < 5e-6:
             raise MeasureError(f"block records: wake {name} of {wake[name]:.3g} s")
-    return {"tau_bias": wake["tau_bias"], "tau_dac": wake["tau_dac"]}
+    buffer = need(records, "buffer", 1, ("tau", "step"))[0]
+    if not 0 < buffer["tau"] < 0.5e-6:
+        raise MeasureError(f"block records: buffer settles in {buffer['tau']:.3g} s")
+    if not 0.009 < buffer["step"] < 0.011:
+        raise MeasureError(f"block records: buffer follows a 10 mV step by {1e3 * buffer['step']:.3g} mV")
+    return {"tau_bias": wake["tau_bias"], "tau_dac": wake["tau_dac"], "tau_buffer": buffer["tau"]}
 
 
 def write_params(path, params, source):
@@ -374,6 +414,23 @@ def quiet_code(records):
     return int(min(rows, key=lambda row: abs(row["into"]))["code"])
 
 
+def run_decks(folder, decks, limit_s=900):
+    """Runs block decks two at a time, each in its own folder; returns their logs by name."""
+    with ThreadPoolExecutor(2) as pool:
+        logs = list(pool.map(lambda item: run_deck(folder, *item, limit_s=limit_s), decks.items()))
+    return dict(zip(decks, logs))
+
+
+def params_from_logs(logs, codes, code):
+    """The model's parameters from the logs of the four block decks."""
+    records = parse_block_log("\n".join(logs[name] for name in DECKS))
+    params = column_params(records, post.corner_temp(), codes)
+    params.update(switch_params(records, params))
+    params.update(chop_params(records, params, code))
+    params.update(wake_params(records))
+    return params, records
+
+
 def block_params(folder, header, netlist, codes, corner, code=None, limit_s=900):
     """Runs the block decks side by side and writes the model's parameter file.
 
@@ -381,25 +438,21 @@ def block_params(folder, header, netlist, codes, corner, code=None, limit_s=900)
     the least current, so that vo swings about vref as in the reads; that
     code is known only once model_col has run.
     """
-    decks = {"model_col": block_deck("model_col", header, netlist, codes),
-             "model_switch": block_deck("model_switch", header, netlist),
-             "model_wake": block_deck("model_wake", header, netlist)}
+    # the two longest decks first, so that the pair ends together
+    decks = {"model_col": block_deck("model_col", header, netlist, codes)}
     if code is not None:
         decks["model_chop"] = block_deck("model_chop", header, netlist, (code,))
-    with ThreadPoolExecutor(2) as pool:
-        logs = list(pool.map(lambda item: run_deck(folder, *item, limit_s=limit_s), decks.items()))
+    decks["model_switch"] = block_deck("model_switch", header, netlist)
+    decks["model_wake"] = block_deck("model_wake", header, netlist)
+    logs = run_decks(folder, decks, limit_s)
     if code is None:
-        code = quiet_code(parse_block_log("\n".join(logs)))
+        code = quiet_code(parse_block_log(logs["model_col"]))
         decks["model_chop"] = block_deck("model_chop", header, netlist, (code,))
-        logs.append(run_deck(folder, "model_chop", decks["model_chop"], limit_s=limit_s))
-    records = parse_block_log("\n".join(logs))
-    params = column_params(records, post.corner_temp(), codes)
-    params.update(switch_params(records, params))
-    params.update(chop_params(records, params, code))
-    params.update(wake_params(records))
+        logs["model_chop"] = run_deck(folder, "model_chop", decks["model_chop"], limit_s=limit_s)
+    params, records = params_from_logs(logs, codes, code)
     path = write_params(Path(folder) / "model_params.txt", params,
-                        f"the block decks {', '.join(decks)} at {corner}")
-    return params, path, records
+                        f"the block decks {', '.join(DECKS)} at {corner}")
+    return params, path, records, logs
 
 
 def block_figures(params, records):
@@ -443,7 +496,7 @@ def run_agreement(workers=None):
     transistors = column.records[column.search_reads:]
 
     # blocks at the same corner, then the model over the same inputs
-    params, path, records = block_params(folder, header, netlist, sorted({0, code}), corner, code)
+    params, path, records, _ = block_params(folder, header, netlist, sorted({0, code}), corner, code)
     print(f"model: parameters in {path}", flush=True)
     ours, summary = run_model(folder / "model", transistors, path)
     for theirs, mine in zip(transistors, ours):
@@ -459,6 +512,73 @@ def run_agreement(workers=None):
         "trim_code": float(code),
     }
     figures.update(block_figures(params, records))
+    return figures
+
+
+def largest_moves(base, other, count=3):
+    """The parameters that moved most from base to other, by relative move."""
+    moves = []
+    for name, value in base.items():
+        if name not in other:
+            raise MeasureError(f"tolerance: {name} is missing at half tolerance")
+        if other[name] != value:
+            moves.append((abs(other[name] - value) / max(abs(value), 1e-300), name))
+    return sorted(moves, reverse=True)[:count]
+
+
+def run_tolerance(workers=None):
+    """The model bench again with each block deck, and then the ramp reads, at half tolerance."""
+    if workers:
+        bench.WORKERS = workers
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+
+    # transistors: trim search, then the ramp at the bench's tolerance and at half of it
+    column = bench.Column.from_environment(RAMP_RELTOL)
+    code = column.trim()
+    volt = bench.per_volt(column.temp)
+    half = f"{0.5 * float(RAMP_RELTOL):.4g}"
+    column.read_many([dict(code=code, dg=level * volt) for level in RAMP])
+    column.read_many([dict(code=code, dg=level * volt, reltol=half) for level in RAMP])
+    column.log()
+    reads = column.records[column.search_reads:]
+    transistors, transistors_half = reads[:len(RAMP)], reads[len(RAMP):]
+
+    # block decks at their tolerance, then each alone at half of it
+    codes = sorted({0, code})
+    params, path, _, logs = block_params(folder, header, netlist, codes, corner, code)
+    print(f"model: parameters in {path}", flush=True)
+    halves = {name: block_deck(name, header, netlist, (code,) if name == "model_chop" else codes, 0.5)
+              for name in DECKS}
+    half_logs = run_decks(folder / "half", halves)
+
+    # each deck's parameters and the model's reads with that deck at half tolerance
+    ours, _ = run_model(folder / "model", transistors, path)
+    figures = {}
+    for name in DECKS:
+        moved, _ = params_from_logs({**logs, name: half_logs[name]}, codes, code)
+        for relative, key in largest_moves(params, moved):
+            print(f"tolerance: {name} at half reltol moves {key} by {100 * relative:.3g} %"
+                  f" ({params[key]:.6g} to {moved[key]:.6g})", flush=True)
+        moved_path = write_params(folder / "half" / f"{name}_params.txt", moved,
+                                  f"the block decks at {corner}, {name} at half its reltol")
+        theirs, _ = run_model(folder / "half" / name, transistors, moved_path)
+        short = name.removeprefix("model_")
+        figures[f"{short}_read_move_mv"] = 1e3 * max(abs(a["out"] - b["out"]) for a, b in zip(ours, theirs))
+        figures[f"{short}_param_move_pct"] = 100 * max((relative for relative, _ in largest_moves(params, moved)),
+                                                       default=0.0)
+
+    # agreement with the ramp at both tolerances
+    figures["agree_mv"] = agreement_mv(ours, transistors)
+    figures["agree_half_mv"] = agreement_mv(ours, transistors_half)
+    figures["agree_move_mv"] = abs(figures["agree_half_mv"] - figures["agree_mv"])
+    figures["read_move_mv"] = 1e3 * max(abs(a["out"] - b["out"]) for a, b in zip(transistors, transistors_half))
+    for theirs, theirs_half, mine in zip(transistors, transistors_half, ours):
+        print(f"tolerance: dg {mine['dg']:+.6f} model {1e3 * mine['out']:+.3f} mV transistors"
+              f" {1e3 * theirs['out']:+.3f} mV at reltol {RAMP_RELTOL}, {1e3 * theirs_half['out']:+.3f} mV"
+              f" at {half}", flush=True)
+    figures["trim_code"] = float(code)
     return figures
 
 
@@ -490,7 +610,7 @@ def run_records(frames=2, rows=32, frame_rate=50.0):
     temp = post.corner_temp()
     codes = list(range(-63, 64))
     # every code is its own operating point, so this deck runs for several minutes
-    params, path, records = block_params(folder, header, netlist, codes, corner, limit_s=3600)
+    params, path, records, _ = block_params(folder, header, netlist, codes, corner, limit_s=3600)
     print(f"model: parameters in {path}", flush=True)
     code, zero = model_trim(folder / "trim", path, codes)
     print(f"model: trim code {code} zero read {1e3 * zero:+.3f} mV", flush=True)
@@ -551,15 +671,19 @@ def run_records(frames=2, rows=32, frame_rate=50.0):
 
 
 def main(argv):
+    words = list(argv[1:])
+    run = run_agreement
+    if words and words[0] in ("records", "tolerance"):
+        run = {"records": run_records, "tolerance": run_tolerance}[words.pop(0)]
     workers = None
-    records = len(argv) == 2 and argv[1] == "records"
-    if len(argv) == 3 and argv[1] == "--workers" and argv[2].isdigit() and int(argv[2]) > 0:
-        workers = int(argv[2])
-    elif len(argv) != 1 and not records:
-        print("usage: python3 -m vencol.model [--workers N | records]", file=sys.stderr)
+    if len(words) == 2 and words[0] == "--workers" and words[1].isdigit() and int(words[1]) > 0:
+        workers = int(words.pop())
+        words.pop()
+    if words or (workers and run is run_records):
+        print("usage: python3 -m vencol.model [records | [tolerance] [--workers N]]", file=sys.stderr)
         return 2
     try:
-        figures = run_records() if records else run_agreement(workers)
+        figures = run() if run is run_records else run(workers)
         measure.print_figures(figures)
     except (MeasureError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
