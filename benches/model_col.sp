@@ -120,32 +120,6 @@ end
 alter vconductance dc = 1
 alter @iinject[acmag] = 0
 
-* col's own capacitance and conductance, the bolometers off and vo forced at
-* its level: the conductance at 10 Hz, the capacitance at 100 kHz, Cint included
-alter vconductance dc = 0
-op
-let vo_level = v(xcolumn.vo)
-alter vforce dc = $&vo_level
-destroy all
-alter rforce = 1e-3
-alter lservo = 1e-6
-alter @vshift[acmag] = 1
-ac lin 1 10 10
-let admittance = i(vservo_meter) / v(col)
-let siemens = real(admittance)
-echo "model: col_low siemens $&siemens"
-destroy all
-ac lin 1 1e5 1e5
-let admittance = i(vservo_meter) / v(col)
-let farad = imag(admittance) / (2 * pi * 1e5)
-let loss = real(admittance)
-echo "model: col_high farad $&farad siemens $&loss"
-destroy all
-alter @vshift[acmag] = 0
-alter lservo = 1e6
-alter rforce = 1e12
-alter vconductance dc = 1
-
 * branch currents and the dac at each code, at mid swing
 foreach code $CODES
   let magnitude = abs($code)
@@ -185,23 +159,59 @@ alter vcode2 dc = 0
 alter vcode1 dc = 0
 alter vcode0 dc = 0
 
-* cds divider, buffer and leakage with the clamp open, at cds levels
+* cds divider at vclamp with the clamp open
 alter vclamp_in dc = 0
 alter @iinject[acmag] = 1
-foreach level 0.13 0.18 0.21 0.25 0.29 0.33 0.37 0.41 0.45 0.48 0.53
-  alter vcds_level dc = $level
-  op
-  let cds = v(xcolumn.cds) - v(vclamp)
-  let output = v(out) - v(vclamp)
-  let leak = i(vcds_meter)
-  echo "model: cds level $&cds output $&output leak $&leak"
-  set level_text = "$&cds"
-  destroy all
-  ac lin 1 1e5 1e5
-  let ratio = real(v(xcolumn.cds) / v(xcolumn.vo))
-  echo "model: divider level $level_text ratio $&ratio"
-  destroy all
-end
+alter vcds_level dc = 0.33
+op
+let cds = v(xcolumn.cds) - v(vclamp)
+set level_text = "$&cds"
+destroy all
+ac lin 1 1e5 1e5
+let ratio = real(v(xcolumn.cds) / v(xcolumn.vo))
+echo "model: divider level $level_text ratio $&ratio"
+destroy all
 
+* buffer and leakage over cds levels, swept so that each level starts from the
+* last, since an op of its own failed at 0.45 V at ss_cold
+dc vcds_level 0.13 0.53 0.01
+let cds = v(xcolumn.cds) - v(vclamp)
+let output = v(out) - v(vclamp)
+let leak = i(vcds_meter)
+let count = length(cds)
+let index = 0
+while index < count
+  let point_cds = cds[index]
+  let point_output = output[index]
+  let point_leak = leak[index]
+  echo "model: cds level $&point_cds output $&point_output leak $&point_leak"
+  let index = index + 4
+end
+destroy all
+
+* col's own capacitance and conductance, the bolometers off and vo forced at
+* its level: the conductance at 10 Hz, the capacitance at 100 kHz, Cint included
+alter vclamp_in dc = $&level_high
+alter vcds_level dc = 0.33
+alter @iinject[acmag] = 0
+alter vconductance dc = 0
+op
+let vo_level = v(xcolumn.vo)
+alter vforce dc = $&vo_level
+destroy all
+alter rforce = 1e-3
+alter lservo = 1e-6
+alter @vshift[acmag] = 1
+ac lin 1 10 10
+let admittance = i(vservo_meter) / v(col)
+let siemens = real(admittance)
+echo "model: col_low siemens $&siemens"
+destroy all
+ac lin 1 1e5 1e5
+let admittance = i(vservo_meter) / v(col)
+let farad = imag(admittance) / (2 * pi * 1e5)
+let loss = real(admittance)
+echo "model: col_high farad $&farad siemens $&loss"
+destroy all
 .endc
 .end

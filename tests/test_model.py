@@ -77,11 +77,11 @@ def column_records(pixel_drop=0.3, blind_drop=0.3):
         lines.append(f"model: dac code {code} error 1.2e-04 into {into} pixel 1.5e-05 blind 1.5e-05 off 2e-10")
         lines.append(f"model: bias code {code} pixel_volts 0.298 blind_volts 0.298"
                      f" pixel_drop {pixel_drop} blind_drop {blind_drop}")
+    lines.append("model: divider level 1e-13 ratio 0.75")
     for index in range(11):
         level = round(-0.2 + 0.04 * index, 3)
         leak = -1e-11 if level == 0 else -2e-11
         lines.append(f"model: cds level {level} output {0.999 * level!r} leak {leak}")
-        lines.append(f"model: divider level {level} ratio {0.75 if abs(level) <= 0.13 else 0.70}")
     return "\n".join(lines)
 
 
@@ -105,8 +105,7 @@ def test_column_records_give_hand_worked_parameters():
     # 12 pF at col with vo forced, less Cint
     assert params["col_cap"] == pytest.approx(10e-12, rel=1e-9)
 
-    # k is 0.75 over the levels within 0.13 V, not the 0.73 of all eleven
-    # Cc = 1 pF x Cint / 2 pF, Ch = 0.25 pF, Cp = 1 pF / 0.75 - 1.25 pF
+    # k = 0.75 at vclamp: Cc = 1 pF x Cint / 2 pF, Ch = 0.25 pF, Cp = 1 pF / 0.75 - 1.25 pF
     assert params["cc"] == pytest.approx(1e-12, rel=1e-9)
     assert params["ch"] == pytest.approx(0.25e-12, rel=1e-9)
     assert params["cp"] == pytest.approx(0.083333e-12, rel=1e-5)
@@ -163,7 +162,7 @@ def test_switch_and_wake_records_give_hand_worked_charges():
 
 
 def test_bad_buffer_or_col_records_fail():
-    print("block records: a missing or garbled buffer step and a col load below Cint fail")
+    print("block records: a missing or garbled buffer step, a col load below Cint and a stray divider fail")
     wake = model.parse_block_log(WAKE_RECORDS.replace("model: buffer tau 5e-08 step 0.01", ""))
     with pytest.raises(MeasureError):
         model.wake_params(wake)
@@ -173,6 +172,12 @@ def test_bad_buffer_or_col_records_fail():
     low = column_records().replace("col_high farad 1.2e-11", "col_high farad 1.5e-12")
     with pytest.raises(MeasureError):
         model.column_params(model.parse_block_log(low), 27.0, [0, 2])
+    away = column_records().replace("divider level 1e-13", "divider level 0.04")
+    with pytest.raises(MeasureError):
+        model.column_params(model.parse_block_log(away), 27.0, [0, 2])
+    twice = column_records() + "\nmodel: divider level 0 ratio 0.75"
+    with pytest.raises(MeasureError):
+        model.column_params(model.parse_block_log(twice), 27.0, [0, 2])
     negative = column_records().replace("col_low siemens 1e-05", "col_low siemens -1e-05")
     with pytest.raises(MeasureError):
         model.column_params(model.parse_block_log(negative), 27.0, [0, 2])
@@ -186,13 +191,13 @@ def test_bad_buffer_or_col_records_fail():
 # branches: 1 / 20147.5 + 1 / 20146.6 = 99.270 uS at full conductance, 1 / 40147.5 + 1 / 40146.6 = 49.817 uS at half
 # wu: (99.270 - 49.817) uS / (2.09401 - 2.05947) pF = 1.4318e9 rad/s
 # Cint: 2.09401 pF - (99.270 uS + 3.53 nS) / 1.4318e9 = 2.02467 pF; col_cap 12.2447 - 2.0247 = 10.220 pF
-# k: the mean of the seven ratios within 0.13 V, 5.45023 / 7 = 0.778604
+# k: the divider's ratio at vclamp, 0.778629
 # chop slopes: (-0.12568 - 0.156269) / 150 nA = -1.87966e6 V/A still, (-0.123759 - 0.15712) / 150 nA
 # = -1.87253e6 chopped, so chop_gain 0.280879 / 0.281949 = 0.996205; drifts at -75 nA:
 # 0.156269 - 0.140975 = 15.2945 mV and 0.15712 - 0.140440 = 16.6805 mV, so a toggle carries
 # -2.02467 pF x (16.6805 - 0.996205 x 15.2945) mV / 20 = -0.14619 fC
 # reset: 1.7654 mV / 440 ns x 50 ns = 0.20061 mV of drift, so -2.02467 pF x (0.1366 - 0.20061) mV = +0.12961 fC
-# clamp: Cc = 1.01234 pF, Cc / k = 1.30019 pF, times (-1.4391 mV - 0.778604 x 0.4086 mV) = -2.28475 fC
+# clamp: Cc = 1.01234 pF, Cc / k = 1.30015 pF, times (-1.4391 mV - 0.778629 x 0.4086 mV) = -2.28469 fC
 RECORDED = {
     "pixel_series_ohm": (147.52, 1e-4),
     "blind_series_ohm": (146.63, 1e-4),
@@ -204,7 +209,7 @@ RECORDED = {
     "chop_gain": (0.996205, 1e-6),
     "charge_chop_ab": (-0.14619e-15, 1e-4),
     "charge_reset": (0.12961e-15, 1e-4),
-    "charge_clamp": (-2.28475e-15, 1e-5),
+    "charge_clamp": (-2.28469e-15, 1e-5),
     "tau_buffer": (63.139e-9, 1e-6),
     "tau_dac": (84.9122e-9, 1e-6),
 }
@@ -220,7 +225,7 @@ def test_recorded_block_run_gives_hand_worked_parameters():
     for name, (value, tolerance) in RECORDED.items():
         assert params[name] == pytest.approx(value, rel=tolerance), name
     k = params["cc"] / (params["cc"] + params["ch"] + params["cp"])
-    assert k == pytest.approx(0.778604, rel=1e-6)
+    assert k == pytest.approx(0.778629, rel=1e-6)
 
 
 def chop_records(code=2, still=(-0.150, 0.130), chopped=(-0.148, 0.131), toggles=20, spans=(3.945e-6,) * 4):

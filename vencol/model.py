@@ -38,8 +38,6 @@ STEP_NS = 1.0
 DRAWN_CINT = 2e-12
 DRAWN_CC = 1e-12
 DRAWN_CH = 0.25e-12
-# cds levels, relative to vclamp, over which the divider is averaged
-CDS_SPAN = 0.13
 CURVE_POINTS = 9
 # cds levels of the buffer and divider, at least
 CDS_POINTS = 9
@@ -184,11 +182,10 @@ def column_params(records, temp_c, codes):
     # cds divider and buffer
     cds = need(records, "cds", CDS_POINTS, ("level", "output", "leak"), at_least=True)
     cds.sort(key=lambda row: row["level"])
-    divider = need(records, "divider", len(cds), ("level", "ratio"))
-    inside = [row["ratio"] for row in divider if abs(row["level"]) <= CDS_SPAN]
-    if len(inside) < 3:
-        raise MeasureError("block records: too few cds levels inside the swing")
-    k = float(np.mean(inside))
+    divider = need(records, "divider", 1, ("level", "ratio"))[0]
+    if abs(divider["level"]) > 1e-3:
+        raise MeasureError(f"block records: cds divider taken {1e3 * divider['level']:.3g} mV from vclamp")
+    k = divider["ratio"]
     if not 0 < k < 1:
         raise MeasureError(f"block records: cds divider {k:.4g} out of range")
     scale = cint / DRAWN_CINT
