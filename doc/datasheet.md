@@ -66,7 +66,7 @@ On the extracted core (every column bench, the model bench's transistor reads, o
 | active power | power.active_uw | 250 or less at tt | 237 | | | met |
 | power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.17 | stretch, missed |
 | OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
-| model agreement | model.agree_mv | 2 or less | 0.49 | 0.41 | 0.78 | met |
+| model agreement | model.agree_mv | 2 or less | 0.321 | 0.519 | 0.612 | met (model bench alone, see Frame and duty cycle) |
 | drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
 
 On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks), and for the logic:
@@ -146,7 +146,11 @@ The OTA's loop is measured with the drawn core in the column's surroundings (Cin
 
 ## Frame and duty cycle (model)
 
-A read is too short to show a whole frame, so the real-number model (model/vencol_column.sv), driven by the sequencer and given its parameters by block decks at tt, runs the long records. Its agreement with the transistors over a current ramp is the model row of the results. `make model-records` writes sweeps/model_frame.log, from which these figures come (model, tt, parameters from the extracted core and the schematic blocks):
+A read is too short to show a whole frame, so the real-number model (model/vencol_column.sv), driven by the sequencer, runs the long records. Run with no parameter file, it takes its drawn values (Cint 2 pF, Cc 1 pF, Ch 0.25 pF, Cp 0.08 pF, an ideal OTA and buffer), as the sequencer bench and the proofs do. When you give it a file (+params=FILE), every parameter must come from that file, including the trim DAC's current at each code that you read, and the model stops with a fatal error that names whatever is missing.
+
+The model bench writes that file from four block decks at the corner: model_col (the OTA's input error over vo in each chop state, the integrator's transfer, col's own conductance and capacitance with vo forced, the branch and DAC currents, the CDS divider and the buffer's transfer), model_switch (the reset path and the reset and clamp charges), model_chop (the chopped gain and the charge per toggle) and model_wake (the bias, DAC and buffer time constants). Each deck runs at a tolerance where halving it moved the model's reads by 0.03 mV or less at tt, and the transistor reads of the bench run at reltol 2.5e-5, where halving it moved model.agree_mv by 0.02 mV (`make model-tolerance`, sweeps/model_tolerance.log). At reltol 1e-4 the charge per toggle was still a third short, and the transistor reads shared that error. The model row of the results comes from the model bench alone at each corner (`signoff sim signoff/vencol.toml model`).
+
+`make model-records` writes sweeps/model_frame.log, from which these figures come (model, tt, parameters from the extracted core and the schematic blocks, recorded before the block decks' tolerance was tightened):
 
 | record | figure |
 |---|---|
