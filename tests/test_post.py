@@ -1,5 +1,6 @@
 """Bench figures from read records."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -96,6 +97,14 @@ def test_substrate_fails_on_clipped_or_unmoved_reads(tmp_path):
                                 record(6, -2, 0.002, 0.049)]
     with pytest.raises(MeasureError):
         post.substrate_figures(write_log(tmp_path, unmoved), 27.0)
+
+
+def test_substrate_takes_a_pixel_read_past_full_scale(tmp_path):
+    # at 85 C the pixel alone at +0.2 % reads past 0.15 V, and still counts
+    lines = search_lines() + [record(4, -2, 0, 0.0117), record(5, -2, 0.002, 0.01175, dgb=0.002),
+                              record(6, -2, 0.002, 0.153)]
+    figures = post.substrate_figures(write_log(tmp_path, lines), 85.0)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.1413 / 0.00005), rel=1e-6)
 
 
 def test_column_repeat_read(tmp_path):

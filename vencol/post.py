@@ -90,9 +90,12 @@ def substrate_figures(log, temp_c):
     if not (base["dg"] == 0 and base["dgb"] == 0 and common["dg"] == common["dgb"] != 0
             and pixel["dg"] == common["dg"] and pixel["dgb"] == 0):
         raise MeasureError("substrate: reads are not base, common, pixel alone")
-    clipped = [r["index"] for r in records if abs(r["out"]) > FULL_SCALE]
+    # Two clipped reads would make a small common change of nothing; the
+    # pixel-alone read may pass full scale, since a clipped numerator only
+    # lowers the rejection.
+    clipped = [r["index"] for r in (base, common) if abs(r["out"]) > FULL_SCALE]
     if clipped:
-        raise MeasureError(f"substrate: reads {clipped} lie beyond full scale, where a change is clipped")
+        raise MeasureError(f"substrate: reads {clipped} lie beyond full scale, where a common change is clipped")
     common_change = common["out"] - base["out"]
     pixel_change = pixel["out"] - base["out"]
     return {

@@ -127,15 +127,15 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | OTA chopped | the OTA's devices up to chopper 2 (both choppers, the input pair, its sinks and their degeneration), folded with the chop sign |
 | OTA unchopped | the OTA's devices after chopper 2 (cascodes, load mirror, second stage) |
 | chopper gates | the kT/C charge that chopper 1 moves between col and vref with the pair's gate capacitance |
-| broadband | the OTA's broadband noise at vo, sampled as the clamp opens and read again after reset |
+| broadband | the noise at vo of the integrating loop (the extracted core with the column's loads, the bolometers' conductance left to the terms above), weighted by the CDS's two samples 1.1 to 1.5 us apart |
 | kT/C | reset of Cint and opening of the clamp |
 | buffer | the output buffer |
 | DAC | the trim DAC with its reference, at codes 0, +8, +63 and -63 |
 | total | all of the above in quadrature, at each code |
 
-![Readout noise by term and trim code at three corners (noise bench, OTA schematic)](noise.png)
+![Readout noise by term and trim code at three corners (noise bench, extracted core)](noise.png)
 
-At tt and ss_cold the broadband term leads and every total is within 1 mV. At ff_hot the bolometers' conductance is 3.2 times larger, so the OTA's terms grow with it and the total reaches 1.38 mV. The DAC adds 0.2 to 0.27 mV at every code but 0, where it is silent.
+The noise bench simulates the drawn core's extraction, and finds the devices ahead of chopper 2 by their nets in it. At tt and ss_cold the broadband term leads (0.73 and 0.61 mV) and every total is within 1 mV (0.88 and 0.70 mV). At ff_hot the bolometers' conductance is 3.2 times larger, so the OTA's terms grow with it: the chopped term reaches 1.09 mV, the broadband term 0.90 mV, most of it between 10 and 100 MHz, and the total 1.53 mV. The DAC adds 0.2 to 0.27 mV at every code but 0, where it is silent.
 
 ## Wake-up
 
