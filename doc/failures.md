@@ -174,4 +174,6 @@ Two later changes moved the figure without being attempts at it. The bias core w
 
 **The power bench stopped at power-down release at ff_hot.** A 10 ns step stalls there as the column wakes. Fix: the deck runs at a 4 ns step with the reads' xtrtol.
 
+**The substrate bench refused a sound pair of reads at ff_hot.** A check that every read of the bench lies within full scale, added so that two clipped reads could not make a tiny common change and a false rejection, also caught the pixel-alone read, which at 85 C reads 0.153 V (0.2 % of 47.6 uA through 1.5 mV per nA, on an 11.7 mV trimmed zero). Fix: only the base and common reads, whose difference is the common change, must lie within full scale; a clipped pixel-alone read would only lower the rejection.
+
 **The wake plot drew the walk's reads as part of the sweep.** It grouped reads by code alone, so the placement reads at other pixel steps joined the curve. Fix: the sweep is the reads with the settled read's pixel step, as the wake figure takes them.
