@@ -18,36 +18,37 @@ The CDS output is out - vclamp = k Q / Cint with k = Cc / (Cc + Ch + Cp), about 
 
 ## Results
 
-The integrator core (the OTA with its choppers, Cint, the reset switch and resistor, the ballast, Cc and the clamp switch) is drawn, and every column bench simulates its extraction; the other blocks are schematics with estimated wire loads. The noise bench takes the OTA's schematic, whose devices it names. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C, so they are 51 kOhm at -20 C and 6.3 kOhm at 85 C. `signoff run signoff/vencol.toml` writes the whole table to build/signoff/vencol/spec/table.md.
+The integrator core (the OTA with its choppers, Cint, the reset switch and resistor, the ballast, Cc and the clamp switch) is drawn, and every column bench, the noise bench, ota_loop and core_loop simulate its extraction; the other blocks are schematics with estimated wire loads. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C, passives wcs) and ff_hot (1.26 V, 85 C, passives bcs). The bench bolometers follow substrate temperature from 20 kOhm at 27 C, so they are 51 kOhm at -20 C and 6.3 kOhm at 85 C. `signoff run signoff/vencol.toml` writes the whole table to build/signoff/vencol/spec/table.md.
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.8 | -6.52 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0191 | 0.0273 | 0.0312 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 69.0 | 61.7 | 67.6 | met |
-| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
-| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.814 | 0.705 | 1.38 | open at ff_hot |
-| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.814 | 0.705 | 1.38 | open at ff_hot |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met; stretch met at ff_hot |
-| active power | power.active_uw | 250 or less at tt | 237 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.17 | stretch, missed |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
-| buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.4 | -7.59 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0203 | 0.0167 | 0.0282 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 59.7 | 67.1 | 75.3 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -9.79 to +12.1 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.224 to +0.106 | | | reported |
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.879 | 0.701 | 1.53 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.879 | 0.701 | 1.53 | open at ff_hot |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 1.5 | 1.2 | met; stretch missed |
+| active power | power.active_uw | 250 or less at tt | 238 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.18 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 67.8 | 75.8 | met |
+| OTA loop operating point (own row) | ota_loop.op_error_mv against a settled transient | 2 or less | 1.2e-5 | 1.3e-5 | 2.2e-5 | met |
+| buffer phase margin | buffer_loop.pm_deg, the buffer cell itself | 60 or more | 70.1 | 74.5 | 65.4 | met |
 | bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
-| model agreement | model.agree_mv | 2 or less | 0.49 | 0.41 | 0.78 | met |
-| sequencer bench and reset test | seq_bench.failures, seq_bench.unknown_outputs | 0 | 0, 0 | | | met |
+| model agreement | model.agree_mv | 2 or less | 0.32 | 0.52 | 0.61 | met |
+| sequencer bench and reset test | seq_bench.failures, seq_bench.unknown_outputs, seq_bench.unknown_states (own row) | 0 | 0, 0, 0 | | | met |
 | sequencer flow | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, 0 or more, 0 or more | 0, 76.9, 0.165 | | | met |
 | trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
 | trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | 0.09 | 0.65 | -1.16 | met |
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
-| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml), on the bias block's current | 60 or more | 70.4 | 67.8 | 75.8 | met, with DRC and LVS clean |
 
-The figures come from a run of `.ci/run` on a clean clone of commit 56d58cb, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 157 pytest cases passed. Every column-bench figure, the model bench's transistor reads and the OTA loop are on the extracted core; the noise bench takes the OTA's schematic; the dac, buffer and bias rows are on their schematics. The sequencer flow times its own slow and fast cell corners. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5 and every other read at 1e-4.
+Every figure comes from one run of `.ci/run` on a clean clone of commit c290f82, with a copy of shared/ beside it and HOME set to a folder of its own, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the phase register left out of the reset, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 230 pytest cases passed. The column benches, the model bench's transistor reads, the noise bench, ota_loop and core_loop are on the extracted core; the dac, buffer and bias rows are on their schematics. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5, the model bench's ramp at 2.5e-5 and every other read at 1e-4. The bias core is rppd: what that change alone did at the three corners is in sweeps/bias_rppd.log (noise 0.82 / 0.69 / 1.45 mV on the earlier noise bench, function -9.36 / -15.4 / -7.59 %, wake 1.2 / 1.5 / 1.2 us, power 237.8 uW at tt, against 0.81 / 0.71 / 1.38 mV, -9.36 / -15.8 / -6.52 %, 1.2 / 2.0 / 1.0 us and 237 uW on the rhigh core).
 
-That run took 32.4 minutes on 8 cores and 221 core-minutes (user and system time). Commit 498e36a, whose benches are the same, gave identical figures in 28.7 minutes and 196 core-minutes. Commit 5d7f161, whose reads are the same but for the wake and model benches reading one at a time, gave identical figures in two clean-clone runs: 36.7 minutes and 184 core-minutes on 8 cores, and 91.1 minutes and 180 core-minutes on 2 of the cores alone (taskset -c 0,1, with nothing else running), within CI's 120 minutes on a 2-core machine. None is inside the 180 core-minutes with any margin (signoff/pending). The 262 column reads take most of the time, 25 to 35 core-seconds each, and their count follows the plan's budget per bench and the lock's 30 trim samples. The same ramp read took 21.5 s of CPU time alone in the morning and 33.8 s in the afternoon, and eight copies of one deck at once took 1.39 times the CPU time of one alone, so a whole run's count moves by a quarter with the machine's speed and load.
+That run took 27.7 minutes on 8 cores and 187 core-minutes (user and system time). The run of commit 586f9cd before it, whose benches differ only in the substrate bench's check of clipped reads, took 31.1 minutes and 214 core-minutes and failed on that check at ff_hot (doc/failures.md). No run of this design was made on 2 cores alone. The 262 column reads take most of the time, 25 to 45 core-seconds each, and the same read's CPU time has moved by up to half with the machine's load in earlier runs.
 
-Rows marked open stand in signoff/pending with their reason. Runs kept out of CI: sweeps/crossings.md holds each block's shortest bench at the crossings of the ranges (every row met); sweeps/records.log holds the zero read at tint 40, 42 and 43 (-10.21, -10.37 and -10.38 mV at tt, code 0, no mismatch), the ramp and substrate benches at half their tolerance (reltol 2.5e-5 at tt: inl_pct 0.0140 against 0.0191, and a common change of -0.009 mV against -0.015 mV where 40 dB allows 0.44 mV, both moves under a tenth of the limit), and the trim search from zero reads clipped at either end; sweeps/model_frame.log holds the model's frame and full-range records.
+Rows marked open stand in signoff/pending with their reason, as does the function row at ss, 85 C and 1.14 V (-29.4 %, sweeps/hot_crossing.log). The records kept out of CI are listed under Running it; sweeps/crossings.md and sweeps/records.log were last run on the rhigh bias core, and sweeps/model_frame.log and sweeps/model_tolerance.log with the model's block decks before their last change, so those four records stand for earlier designs.
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 
@@ -102,6 +103,7 @@ While you work, `make sim BENCH=ramp CORNER=ss_cold` runs one bench at one corne
 | `make odd-tint` | zero reads at tint 41 and 43 over four mismatch samples, with the code of tint 40 and their own, and the kept code read again | sweeps/odd_tint.log |
 | `make records` | the column at tint 40, 42 and 43, the ramp and substrate benches at half their tolerance, the trim search from zero reads clipped at either end | sweeps/records.log |
 | `make model-records` | the model over a 32-row frame at 50 Hz and over the whole range | sweeps/model_frame.log |
+| `make model-tolerance` | the model bench with each block deck and the transistor ramp at half tolerance, at tt | sweeps/model_tolerance.log |
 | `sweeps/bias_rppd.sh` | the noise, power, column and wake benches at each corner, run when the bias core moved to rppd | sweeps/bias_rppd.log |
 
 ## How the benches read the column
