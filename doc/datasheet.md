@@ -51,39 +51,39 @@ chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are co
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 56d58cb (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit c290f82 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
 
-On the extracted core (every column bench, the model bench's transistor reads, ota_loop and core_loop), with the other blocks as schematics:
-
-| row | bench and figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.8 | -6.52 | met |
-| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0191 | 0.0273 | 0.0312 | met |
-| substrate rejection | substrate.rejection_db | 40 or more | 69.0 | 61.7 | 67.6 | met |
-| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -11.8 to +10.8 | | | met |
-| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.267 to +0.138 | | | reported |
-| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 2.0 | 1.0 | met |
-| active power | power.active_uw | 250 or less at tt | 237 | | | met |
-| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.17 | stretch, missed |
-| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 64.8 | 78.4 | met |
-| model agreement | model.agree_mv | 2 or less | 0.321 | 0.519 | 0.612 | met (model bench alone, see Frame and duty cycle) |
-| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.1 | 64.5 | 78.1 | met, with DRC and LVS clean |
-
-On schematics (the noise bench takes the OTA's schematic, whose devices it names, and the dac, buffer and bias benches take their own blocks), and for the logic:
+On the extracted core (every column bench, the model bench's transistor reads, the noise bench, ota_loop and core_loop), with the other blocks as schematics:
 
 | row | bench and figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.814 | 0.705 | 1.38 | open at ff_hot |
-| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.814 | 0.705 | 1.38 | open at ff_hot |
-| buffer phase margin | buffer_loop.pm_deg | 60 or more | 70.0 | 74.4 | 65.3 | met |
+| function | column.gain_error_pct | +/-10 % at tt, +/-20 % | -9.36 | -15.4 | -7.59 | met |
+| linearity | ramp.inl_pct, % of 0.15 V | 0.5 at tt, 1.0 | 0.0203 | 0.0167 | 0.0282 | met |
+| substrate rejection | substrate.rejection_db | 40 or more | 59.7 | 67.1 | 75.3 | met |
+| offset after trim, 30 samples | trim.offset_mv | +/-30 at tt | -9.79 to +12.1 | | | met |
+| input offset before trim, 30 samples | trim.vos_input_mv, mean -/+ 3 sigma | reported at tt | -0.224 to +0.106 | | | reported |
+| readout noise, estimate, codes 0 and 8 | noise.cds_rms_mv | 1 or less | 0.879 | 0.701 | 1.53 | open at ff_hot |
+| readout noise, estimate, codes 0, 8 and +/-63 | noise.cds_rms_full_mv | 1 or less (own row) | 0.879 | 0.701 | 1.53 | open at ff_hot |
+| wake-up | wake.settle_us | 2 or less (1, stretch) | 1.2 | 1.5 | 1.2 | met |
+| active power | power.active_uw | 250 or less at tt | 238 | | | met |
+| power-down current | power.pd_ua | 1 or less at ff_hot, stretch | | | 1.18 | stretch, missed |
+| OTA phase margin | ota_loop.pm_deg | 60 or more | 70.4 | 67.8 | 75.8 | met |
+| model agreement | model.agree_mv | 2 or less | 0.32 | 0.52 | 0.61 | met |
+| drawn core phase margin | core_loop.pm_deg (signoff/vencol_core.toml) | 60 or more | 70.4 | 67.8 | 75.8 | met, with DRC and LVS clean |
+
+On schematics (the dac, buffer and bias benches take their own blocks), and for the logic:
+
+| row | bench and figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| buffer phase margin | buffer_loop.pm_deg, the buffer cell at 0.18, 0.33 and 0.48 V | 60 or more | 70.1 | 74.5 | 65.4 | met |
 | bias start-up | bias_start.start_ratio | 0.99 or more | 1.00 | 1.00 | 1.00 | met |
 | trim DAC LSB (own rows) | dac.lsb_na | 15 +/-10 % at tt, +/-25 % | 15.0 | 13.9 | 17.4 | met |
 | trim DAC sign match (own row) | dac.sign_match_pct | +/-2 % | 0.09 | 0.65 | -1.16 | met |
 | trim DAC first steps (own rows) | dac.step_p1_lsb, dac.step_m1_lsb | 2 or less | 1.00, 0.85 | 1.01, 0.84 | 1.00, 0.86 | met |
-| sequencer bench and reset test (model, Icarus) | seq_bench.failures, seq_bench.unknown_outputs | 0 | 0, 0 | | | met |
+| sequencer bench and reset test (model, Icarus) | seq_bench.failures, seq_bench.unknown_outputs, seq_bench.unknown_states | 0 | 0, 0, 0 | | | met |
 | sequencer flow (slow and fast cell corners, 5 % derate) | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, 0 or more, 0 or more | 0, 76.9 ns, 0.165 ns | | | met |
 
-The readout noise at ff_hot is open, and stands in signoff/pending with its analysis: the PMOS input pair's white noise alone gives 0.97 mV there through the 6.3 kOhm bolometers.
+The readout noise at ff_hot is open, and stands in signoff/pending with its analysis: the chopped term (chopper 1, the pair, the sinks and chopper 2, mostly the PMOS pair's white noise) gives 1.09 mV there through the 6.3 kOhm bolometers, and the broadband term 0.90 mV. At slow transistors, wcs passives, 1.14 V and 85 C, a crossing of the ranges, the function row reads -29.4 % (sweeps/hot_crossing.log), also open.
 
 ## Transfer
 
@@ -101,7 +101,7 @@ Because the first stage is chopped, the amplifier's own offset no longer reaches
 
 ### Trim range
 
-The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)), so 5.86 uA at -20 C, 15.0 uA at 27 C and 47.85 uA at 85 C. The DAC spans 63 LSB each way (13.9, 15.0 and 17.4 nA at ss_cold, tt and ff_hot, dac bench), and the column's own offset before trim takes part of it first. With that offset at the worse end of the input offset before trim (0.267 mV at col, mean -/+ 3 sigma over the 30 trim samples at tt, taken as the same voltage at every temperature), a pixel must match its blind within +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.12 % at 85 C. `make plots` computes these figures from a whole run with `trim_spread_pct` in vencol/plots.py.
+The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)), so 5.86 uA at -20 C, 15.0 uA at 27 C and 47.85 uA at 85 C. The DAC spans 63 LSB each way (13.9, 15.0 and 17.4 nA at ss_cold, tt and ff_hot, dac bench), and the column's own offset before trim takes part of it first. With that offset at the worse end of the input offset before trim (0.224 mV at col, mean -/+ 3 sigma over the 30 trim samples at tt, taken as the same voltage at every temperature), a pixel must match its blind within +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.15 % at 85 C. `make plots` computes these figures from a whole run with `trim_spread_pct` in vencol/plots.py.
 
 `make trim-range` shows the range with trim searches on the transistor column (extracted core, no mismatch) and writes sweeps/trim_range.log. At each temperature it searches at 0.97 of the range above, and at 1.05 of the whole 63 LSB, because a column without mismatch has no offset before trim to take off. Each spread is searched with the blind above and below the pixel. The table below is taken from that record (`python3 -m vencol.post trim-range sweeps/trim_range.log` prints it). A trimmed search gives the code it kept and what that code reads. A refused search stopped with the DAC's range named, and gives what full code still reads.
 
@@ -114,7 +114,7 @@ The trim must cancel the current of a pixel that differs from its blind bolomete
 | 85 C | ff_hot | 2.06 | code +55, -12.8 mV | code -55, -1.6 mV |
 | 85 C | ff_hot | 2.41 | refused, code +63 reads -48 mV | code -63, -0.1 mV |
 
-Every search inside the range trimmed to within half a code, and every search past 63 LSB was refused but one. At 85 C with the blind below the pixel, code -63 still reads within 0.2 mV of zero at 2.41 %, so on that side the DAC reaches further than the range states. At every temperature the stated range lies between the spreads that trimmed and those that were refused, so the record bears it out: +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.12 % at 85 C.
+Every search inside the range trimmed to within half a code, and every search past 63 LSB was refused but one. At 85 C with the blind below the pixel, code -63 still reads within 0.2 mV of zero at 2.41 %, so on that side the DAC reaches further than the range states. At every temperature the stated range lies between the spreads that trimmed and those that were refused, so the record bears it out: +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.15 % at 85 C. The searches were placed from the range of an earlier run (2.12 % at 85 C), and 2.06 % and 2.41 % still bracket 2.15 %.
 
 The hot end sets the limit. The bolometer current rises 3.2 times from 27 C to 85 C while the LSB rises by 16 %. Without trim, full scale alone holds a pixel within +/-0.67 % of its blind at 27 C. The current of a given mismatch follows the bolometer current, so find the code again whenever the substrate temperature has moved.
 
@@ -143,11 +143,11 @@ After a read the column powers down. A read begins with twake cycles of wake, in
 
 ![Read against wake length at codes -63, 0 and +63 (wake bench, tt, extracted core)](wake.png)
 
-The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 10 us wake, at codes -63, 0 and +63. It is 1.2 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot (wake bench, extracted core). The OTA's bias lines come up within about 0.3 us of release at tt, and what remains is the reset loop's recovery from the tail rising ahead of the folding sinks, longest at ss_cold, where the bias itself takes 0.5 us. Use a twake of 20 cycles or more (2 us) at any corner.
+The wake-up figure is the shortest wake after which every longer wake reads within 1 mV of a 10 us wake, at codes -63, 0 and +63. It is 1.2 us at tt, 1.5 us at ss_cold and 1.2 us at ff_hot (wake bench, extracted core). The OTA's bias lines come up within about 0.3 us of release at tt, and what remains is the reset loop's recovery from the tail rising ahead of the folding sinks, longest at ss_cold, where the bias itself takes 0.5 us. Use a twake of 20 cycles or more (2 us) at any corner.
 
 ## Stability
 
-The OTA's loop is measured with the drawn core in the column's surroundings (Cint, col with its 31 unselected row gates, the 2 pF load), integrating and in reset, in both chop states. The phase margin is taken at the upper unity crossing, near 20 MHz. The integrating loop also crosses unity near 240 Hz, where the integrator's feedback factor rises from zero.
+The OTA's loop is measured with the drawn core in the column's surroundings (Cint, col with its 31 unselected row gates, the 2 pF load), integrating and in reset, in both chop states. The phase margin is taken at the upper unity crossing, near 20 MHz. The operating point of the four loops is seeded from a transient of the same circuit settled from power-down, and the bench checks that no bias, OTA or col node moves between the two by more than 2 mV. The integrating loop also crosses unity near 240 Hz, where the integrator's feedback factor rises from zero.
 
 ![OTA loop gain, integrating and in reset, in both chop states (ota_loop bench, tt, extracted core)](ota_loop.png)
 
