@@ -44,16 +44,6 @@ CDS_POINTS = 9
 DECKS = ("model_col", "model_chop", "model_switch", "model_wake")
 
 
-def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"not a number in a block record: {line!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"not a finite number in a block record: {line!r}")
-    return value
-
-
 def parse_block_log(text):
     """Block records of the model's decks, as lists of dicts by kind.
 
@@ -71,7 +61,8 @@ def parse_block_log(text):
         fields = dict(zip(words[1::2], words[2::2]))
         if len(fields) != (len(words) - 1) // 2:
             raise MeasureError(f"repeated field in a block record: {line!r}")
-        kinds.setdefault(kind, []).append({key: number(value, line) for key, value in fields.items()})
+        kinds.setdefault(kind, []).append({key: measure.finite_number(value, f"block record {line!r}")
+                                                for key, value in fields.items()})
     return kinds
 
 
@@ -476,18 +467,27 @@ def block_figures(params, records):
     }
 
 
-def run_agreement(workers=None):
-    """The model against the transistors over the ramp, at the corner signoff gives."""
+def trimmed_column(workers=None):
+    """The corner signoff gives and its column on transistors, trimmed.
+
+    Returns the run folder, header, netlist, corner name, the column, the
+    kept code and the pixel step of one volt.
+    """
     if workers:
         bench.WORKERS = workers
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
-
-    # transistors: trim search, then the ramp at the kept code
     column = bench.Column.from_environment(RAMP_RELTOL)
     code = column.trim()
-    volt = bench.per_volt(column.temp)
+    return folder, header, netlist, corner, column, code, bench.per_volt(column.temp)
+
+
+def run_agreement(workers=None):
+    """The model against the transistors over the ramp, at the corner signoff gives."""
+    folder, header, netlist, corner, column, code, volt = trimmed_column(workers)
+
+    # transistors: the ramp at the kept code
     column.read_many([dict(code=code, dg=level * volt) for level in RAMP])
     column.log()
     transistors = column.records[column.search_reads:]
@@ -525,16 +525,9 @@ def largest_moves(base, other, count=3):
 
 def run_tolerance(workers=None):
     """The model bench again with each block deck, and then the ramp reads, at half tolerance."""
-    if workers:
-        bench.WORKERS = workers
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    folder, header, netlist, corner, column, code, volt = trimmed_column(workers)
 
-    # transistors: trim search, then the ramp at the bench's tolerance and at half of it
-    column = bench.Column.from_environment(RAMP_RELTOL)
-    code = column.trim()
-    volt = bench.per_volt(column.temp)
+    # transistors: the ramp at the bench's tolerance and at half of it
     half = f"{0.5 * float(RAMP_RELTOL):.4g}"
     column.read_many([dict(code=code, dg=level * volt) for level in RAMP])
     column.read_many([dict(code=code, dg=level * volt, reltol=half) for level in RAMP])
