@@ -48,7 +48,7 @@ Every figure comes from one run of `.ci/run` on a clean clone of commit c290f82,
 
 That run took 27.7 minutes on 8 cores and 187 core-minutes (user and system time). The run of commit 586f9cd before it, whose benches differ only in the substrate bench's check of clipped reads, took 31.1 minutes and 214 core-minutes and failed on that check at ff_hot (doc/failures.md). No run of this design was made on 2 cores alone. The 262 column reads take most of the time, 25 to 45 core-seconds each, and the same read's CPU time has moved by up to half with the machine's load in earlier runs.
 
-Rows marked open stand in signoff/pending with their reason, as does the function row at ss, 85 C and 1.14 V (-29.4 %, sweeps/hot_crossing.log). The records kept out of CI are listed under Running it; sweeps/crossings.md and sweeps/records.log were last run on the rhigh bias core, and sweeps/model_frame.log and sweeps/model_tolerance.log with the model's block decks before their last change, so those four records stand for earlier designs.
+Rows marked open stand in signoff/pending with their reason, as does the function row at ss, 85 C and 1.14 V (-29.4 %, sweeps/hot_crossing.log). The records kept out of CI are listed under Running it; sweeps/crossings.md and sweeps/records.log were last run on the rhigh bias core, so those two records stand for an earlier design.
 
 doc/datasheet.md gives the operating conditions, the main curves and what changed from the published 5 V-class design.
 

@@ -157,14 +157,14 @@ A read is too short to show a whole frame, so the real-number model (model/venco
 
 The model bench writes that file from four block decks at the corner: model_col (the OTA's input error over vo in each chop state, the integrator's transfer, col's own conductance and capacitance with vo forced, the branch and DAC currents, the CDS divider and the buffer's transfer), model_switch (the reset path and the reset and clamp charges), model_chop (the chopped gain and the charge per toggle) and model_wake (the bias, DAC and buffer time constants). Each deck runs at a tolerance where halving it moved the model's reads by 0.03 mV or less at tt, and the transistor reads of the bench run at reltol 2.5e-5, where halving it moved model.agree_mv by 0.02 mV (`make model-tolerance`, sweeps/model_tolerance.log). At reltol 1e-4 the charge per toggle was still a third short, and the transistor reads shared that error. The model row of the results comes from the model bench alone at each corner (`signoff sim signoff/vencol.toml model`).
 
-`make model-records` writes sweeps/model_frame.log, from which these figures come (model, tt, parameters from the extracted core and the schematic blocks, recorded before the block decks' tolerance was tightened):
+`make model-records` writes sweeps/model_frame.log, from which these figures come (model, tt, parameters from the extracted core and the schematic blocks):
 
 | record | figure |
 |---|---|
 | time awake in a 32-row frame at 50 Hz (each row a read, then power-down) | 246.4 us, 1.23 % of the 20 ms frame |
 | change of a row's read from one frame to the next, from the pixel's heat left after 20 ms | up to 1.64 mV |
-| INL over the input ramp, -0.12 to +0.12 V ideal | 0.0087 % of 0.15 V |
-| gain error over that ramp | -9.04 % |
+| INL over the input ramp, -0.15 to +0.15 V ideal | 0.0090 % of 0.15 V |
+| gain error over that ramp | -9.06 % |
 | trim DAC over every code, read through the column | 21.8 mV a code, INL 2.18 LSB, DNL 0.20 LSB |
 
 Each pixel heats by about 25 mK in a read and cools with a 10 ms time constant, so 13.5 % of that heat is left when the frame comes back to it. Rows of the same scene therefore read higher in the second frame than in the first, by up to the 1.64 mV above; the record holds two frames, and the geometric sum of 13.5 % a frame puts the excess of later frames near 1.9 mV. If you need the first frame to match the others, run a few frames before you use the data.
