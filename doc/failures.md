@@ -162,6 +162,10 @@ Two later changes moved the figure without being attempts at it. The bias core w
 
 ## Model and logic
 
+**The model bench failed at ss_cold once the bias core was rppd.** model_col's operating point with cds held at 0.45 V no longer converged there, so the bench stopped before the model ran, and no CI run between the two changes had read that corner. Fix: model_col takes the buffer's transfer and the leakage from one DC sweep of cds and the divider from one operating point at vclamp; at tt k moved from 0.7786 to 0.77863 and model.agree_mv from 0.318 to 0.321 mV, and the bench reads 0.32, 0.52 and 0.61 mV at tt, ss_cold and ff_hot.
+
+**The model's chopped integrator took a toggle charge that was half numerical error.** benches/model_chop.sp ran at reltol 1e-4, where the charge a toggle moves read 0.75 mV at out at tt against 1.12 mV at 1e-5 and 1.14 mV at 5e-6. Fix: the block decks' transients run at 1e-5 and the model bench's ramp at 2.5e-5; halving each moves the model's reads by 0.03 mV at most and model.agree_mv by 0.020 mV (sweeps/model_tolerance.log).
+
 **Every parameter of the model landed in its temperature.** The parameter file was read with a `case` on a string, which Icarus 13 evaluates with "%cmp/u operand width mismatch", so every name matched the first branch. Fix: an if/else chain of string comparisons; an unknown or garbled parameter stops the run.
 
 **The model read 0.6 to 0.7 % more gain than the transistors, and agreed only within 2.13 mV at ff_hot (model bench).** Its integrator took Cint and the hold term from a 100 kHz transfer in one chop state, which does not see the charge lost at each of the 20 chop toggles. Fix: a short chopped transient at +/-75 nA (benches/model_chop.sp) gives the chopped gain over the still one (-0.35 to -0.46 %) and the charge a toggle moves; agreement came to 0.49, 0.44 and 0.82 mV at tt, ss_cold and ff_hot.
@@ -169,6 +173,10 @@ Two later changes moved the figure without being attempts at it. The bias core w
 **The model's switch deck found no operating point at ss_cold.** Its tolerances were tighter than the other block decks'. Fix: the same op and ac tolerances as model_col; the reset resistance at tt did not move.
 
 ## Benches
+
+**ota_loop's settling transient rang instead of settling.** The loop bench holds each copy's DC level through a large inductor, and a transient from power-down with that inductor swung vo by +/-0.28 V at about 110 kHz after 40 us, since it rings against Cint with almost no damping. Fix: for the transient alone each hold inductor is 10 mH with 30 kOhm across it, which leaves the DC solution as it is; the operating point seeded from that transient converges at every corner and lies within 2.2e-5 mV of it.
+
+**A noise run at reltol 1e-5 read 988 mV at ss_cold.** Its operating point was reached only by ngspice's transient fallback, and .noise linearised that state. Fix: the bench runs at 1e-4, where every corner converges directly and halving the tolerance changes no printed figure, and a run whose operating point came from the fallback now fails.
 
 **A read that stopped with "Timestep too small" was not run again.** The retry looked for the message in lower case. Fix: the log is lowered before the match, and a corner that stalls at a step starts its later reads below it; a read fails with its reason once every step has stalled.
 
