@@ -6,8 +6,8 @@ below names the case that failed, its severity, the change made to the plan and
 what now shows the case: a bench of signoff/vencol.toml (run in CI at tt,
 ss_cold and ff_hot unless it says otherwise), a record of sweeps/ made by a
 make target outside CI, or a test. The change to a chopped integrator was
-reviewed the same way, and three cases met while the first cut was used close
-the page (U1 to U3). A part of a case that no run shows is said so in its row.
+reviewed the same way, and four cases met while the first cut was used close
+the page (U1 to U4). A part of a case that no run shows is said so in its row.
 
 Plan review
 -----------
@@ -281,3 +281,10 @@ These cases were met by running the first cut as a user would.
        the largest total of the four codes is a row of its own
        (noise_full_code, 1 mV).
      - noise bench; tests/test_noise.py
+   * - U4
+     - The datasheet's three-read trim keeps code 0 when the code-0 read is
+       clipped: at 27 C, blind 5.95 % above the pixel, codes 0 and +16 both
+       read -308 mV.
+     - serious
+     - The datasheet gives the whole search.
+     - sweeps/trim_range.log

@@ -95,13 +95,22 @@ The residue stays within 0.05 mV at every corner.
 
 ## Trim
 
-Each column cancels its own offset with the 7-bit trim DAC at the virtual ground, 15 nA a code (about 22 mV at the output), up to +/-63 codes. You find the code with three reads at zero signal: one at code 0, one a nominal step away, and the code that the slope between them gives. The offset it leaves is within half a code plus the DAC's step error.
+Each column cancels its own offset with the 7-bit trim DAC at the virtual ground, 15 nA a code (about 22 mV at the output), up to +/-63 codes. A higher code moves the read up. You find the code with reads at zero signal. The read is linear only within +/-0.15 V, and a read beyond that may be clipped, so it tells you only on which side of zero the code lies. Search as follows:
+
+1. Read code 0.
+2. While every read is clipped, step toward zero to codes 16, 32 and then 63 (negative codes for a positive read). Once clipped reads lie on both sides of zero, read the code halfway between the nearest clipped code on each side, and repeat.
+3. From the first read inside +/-0.15 V, read the code that the nominal 24 mV a code (1.6 mV per nA times 15 nA) puts at zero, at least one code away.
+4. Read and keep the code that the slope between those two reads puts at zero.
+
+If full code still reads clipped, or the slope puts zero more than half a code past full code, the offset lies beyond the DAC's range. The code kept leaves at most half a code plus the DAC's step error.
+
+Three reads are enough only when the code-0 read lies within +/-0.15 V, which at 27 C means a pixel within +/-0.67 % of its blind. With a clipped code-0 read, steps 1, 3 and 4 alone fail and keep code 0, because a second code a nominal step away reads the same clipped level and gives no slope. With the blind 5.95 % above the pixel at 27 C, for example, codes 0 and +16 both read -308 mV, and the whole search kept code +59 at -0.1 mV after 5 reads (`make trim-range`, tt, extracted core). The trimmed searches of that record, each with a clipped code-0 read, took 5 to 7 reads.
 
 Because the first stage is chopped, the amplifier's own offset no longer reaches the zero-code read. What the trim bench reports as input offset before trim is what remains: the two row gates' difference, the DAC at code 0, the clamp's charge, the charge that the chopper moves at each toggle and, at an odd tint, the unpaired chop cycle. A code found at one even tint holds at another. At an odd tint the unpaired cycle adds G Vos 100 ns / Cint at vo, a few mV at 27 C (see the chop paragraph above), and 3.2 times more at 85 C, so find the code at the tint you read at.
 
 ### Trim range
 
-The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)), so 5.86 uA at -20 C, 15.0 uA at 27 C and 47.85 uA at 85 C. The DAC spans 63 LSB each way (13.9, 15.0 and 17.4 nA at ss_cold, tt and ff_hot, dac bench), and the column's own offset before trim takes part of it first. With that offset at the worse end of the input offset before trim (0.224 mV at col, mean -/+ 3 sigma over the 30 trim samples at tt, taken as the same voltage at every temperature), a pixel must match its blind within +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.15 % at 85 C. `make plots` computes these figures from a whole run with `trim_spread_pct` in vencol/plots.py.
+The trim must cancel the current of a pixel that differs from its blind bolometer. That spread is given in per cent of one bolometer's current, 0.3 V / R(T) with R(T) = 20 kOhm exp(-0.02 (T - 27 C)), so 5.86 uA at -20 C, 15.0 uA at 27 C and 47.85 uA at 85 C. The DAC spans 63 LSB each way (13.9, 15.0 and 17.4 nA at ss_cold, tt and ff_hot, dac bench), and the column's own offset before trim takes part of it first. With that offset at the worse end of the input offset before trim (0.224 mV at col, mean -/+ 3 sigma over the 30 trim samples at tt, taken as the same voltage at every temperature), a pixel must match its blind within +/-14.8 % at -20 C, +/-6.1 % at 27 C and +/-2.15 % at 85 C. This is the range that the search above reaches, and over most of it the code-0 read is clipped. `make plots` computes these figures from a whole run with `trim_spread_pct` in vencol/plots.py.
 
 `make trim-range` shows the range with trim searches on the transistor column (extracted core, no mismatch) and writes sweeps/trim_range.log. At each temperature it searches at 0.97 of the range above, and at 1.05 of the whole 63 LSB, because a column without mismatch has no offset before trim to take off. Each spread is searched with the blind above and below the pixel. The table below is taken from that record (`python3 -m vencol.post trim-range sweeps/trim_range.log` prints it). A trimmed search gives the code it kept and what that code reads. A refused search stopped with the DAC's range named, and gives what full code still reads.
 
