@@ -51,7 +51,7 @@ chop selects the OTA's chopper state (0 is A, 1 is B). Its groups of four are co
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit c290f82 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives; a run of commit 28c7136 afterwards gave the same verdicts. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit c290f82 (`signoff run` on signoff/vencol.toml and signoff/vencol_core.toml), the run that the README's table gives; runs of commits 28c7136 and f4782f0 afterwards gave the same verdicts. Its trim rows are from 30 mismatch samples at tt, and every other figure is one run without mismatch.
 
 On the extracted core (every column bench, the model bench's transistor reads, the noise bench, ota_loop and core_loop), with the other blocks as schematics:
 
