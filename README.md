@@ -46,7 +46,7 @@ The integrator core (the OTA with its choppers, Cint, the reset switch and resis
 
 Every figure comes from one run of `.ci/run` on a clean clone of commit c290f82, with a copy of shared/ beside it and HOME set to a folder of its own, which ran `signoff run` on both configurations: SIGNOFF OPEN for vencol, whose only failing rows are the two noise rows listed in signoff/pending, and SIGNOFF PASS for vencol_core. Every planted fault was caught (the DAC sign gate, the late valid, the phase register left out of the reset, the hold capacitor at four times its area, and the chopper switch on the wrong gate line in the layout), and the 230 pytest cases passed. The column benches, the model bench's transistor reads, the noise bench, ota_loop and core_loop are on the extracted core; the dac, buffer and bias rows are on their schematics. The trim figures are from the trim bench at tt over 30 mismatch samples, and every other figure is one run without mismatch. The ramp and substrate benches read at reltol 5e-5, the model bench's ramp at 2.5e-5 and every other read at 1e-4. The bias core is rppd: what that change alone did at the three corners is in sweeps/bias_rppd.log (noise 0.82 / 0.69 / 1.45 mV on the earlier noise bench, function -9.36 / -15.4 / -7.59 %, wake 1.2 / 1.5 / 1.2 us, power 237.8 uW at tt, against 0.81 / 0.71 / 1.38 mV, -9.36 / -15.8 / -6.52 %, 1.2 / 2.0 / 1.0 us and 237 uW on the rhigh core).
 
-Commit 28c7136, whose code differs from c290f82 only in one refactor of the model bench's setup, was run the same way afterwards (HOME a fresh empty folder): exit 0 in 26.9 minutes on 8 cores and 183 core-minutes, with the same verdicts, faults and figures. The last run, of commit f4782f0, whose changes after 28c7136 are to documents alone, was made the same way with CI=true under /usr/bin/time -v: exit 0 in 12.7 minutes (12:44.7) on 8 cores and 86.1 core-minutes (5093.8 s user, 74.7 s system), with the same verdicts and every figure of the spec table equal to the run before it. The halving of the core-minutes with unchanged benches is the machine's speed. The run of c290f82 itself took 27.7 minutes and 187 core-minutes. The run of commit 586f9cd before it, whose benches differ only in the substrate bench's check of clipped reads, took 31.1 minutes and 214 core-minutes and failed on that check at ff_hot (doc/failures.md). No run of this design was made on 2 cores alone. The 262 column reads take most of the time, 25 to 45 core-seconds each, and the same read's CPU time has moved by up to half with the machine's load in earlier runs.
+Commit 28c7136, whose code differs from c290f82 only in one refactor of the model bench's setup, was run the same way afterwards (HOME a fresh empty folder): exit 0 in 26.9 minutes on 8 cores and 183 core-minutes, with the same verdicts, faults and figures. The last run, of commit f4782f0, whose changes after 28c7136 are to documents alone, was made the same way with CI=true under /usr/bin/time -v: exit 0 in 12.7 minutes (12:44.7) on 8 cores and 86.1 core-minutes (5093.8 s user, 74.7 s system), with the same verdicts, every figure of its spec table (values.csv) equal to an earlier clean-clone run of the same commit, and the function, INL, substrate, trimmed-offset and noise figures as the datasheet gives them (the other rows were not compared one by one). The halving of the core-minutes with unchanged benches is the machine's speed. The run of c290f82 itself took 27.7 minutes and 187 core-minutes. The run of commit 586f9cd before it, whose benches differ only in the substrate bench's check of clipped reads, took 31.1 minutes and 214 core-minutes and failed on that check at ff_hot (doc/failures.md). No run of this design was made on 2 cores alone. The 262 column reads take most of the time, 25 to 45 core-seconds each, and the same read's CPU time has moved by up to half with the machine's load in earlier runs.
 
 Rows marked open stand in signoff/pending with their reason, as does the function row at ss, 85 C and 1.14 V (-29.4 %, sweeps/hot_crossing.log). The records kept out of CI are listed under Running it; sweeps/crossings.md and sweeps/records.log were last run on the rhigh bias core, so those two records stand for an earlier design.
 
